@@ -11,6 +11,12 @@ def library():
     return [
         blocks.ringed(devices.mos("nfet", 2, 0.5, 4), "p", "B"),
         blocks.ringed(devices.mos("pfet", 2, 0.5, 4), "n", "B"),
+        blocks.ringed(blocks.ringed(devices.mos("pfet", 2, 0.5, 2), "n", "VDD"), "p", "VSS", name="guard_ring_p"),
+        blocks.ringed(blocks.ringed(devices.mos("nfet", 2, 0.5, 2), "p", "VSS"), "n", "VDD", well="annular",
+                      name="guard_ring_n"),
+        blocks.mirror("nfet", 4, 4, 4, name="mirror_n"),
+        blocks.mirror("pfet", 4, 4, 4, name="mirror_p"),
+        blocks.pass_array(),
     ]
 
 

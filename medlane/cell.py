@@ -109,7 +109,10 @@ class Cell:
         if label:
             self.cell.shapes(self.layer(layer)).insert(box)
             self.cell.shapes(self.layer(layer, techfile.PIN_PURPOSE)).insert(box)
-            self.cell.shapes(self.layer(layer, techfile.PIN_PURPOSE)).insert(db.Text(net, db.Trans(box.center())))
+            # Snap the label down to the grid, because a box an odd number of grid steps wide has its centre off it
+            grid = self.tech.grid
+            spot = db.Point((box.left + box.right) // 2 // grid * grid, (box.bottom + box.top) // 2 // grid * grid)
+            self.cell.shapes(self.layer(layer, techfile.PIN_PURPOSE)).insert(db.Text(net, db.Trans(spot)))
         return port
 
     def port(self, net, layer=None):

@@ -5,7 +5,7 @@ import dataclasses
 import klayout.db as db
 
 from medlane import tech as techfile
-from medlane.cell import Cell, SizeError, nm, require, tag, um
+from medlane.cell import Cell, SizeError, nm, on_grid, require, tag, um
 
 # CUTS
 # size, spacing, enclosure by the layers below and above it (the larger of each pair of rules)
@@ -41,6 +41,7 @@ def cut_array(cell, layer, box, size, space, enclosure):
 
 def via_stack(cell, box, lower, upper):
     """Metal from lower to upper over box, with every cut between them. Raises if a level gets no cut."""
+    require(lower in STACK and upper in STACK, "via_stack", f"{lower} to {upper} is not within {', '.join(STACK)}")
     low, high = STACK.index(lower), STACK.index(upper)
     require(low < high, "via_stack", f"{lower} is not below {upper}")
     for bottom, top in zip(STACK[low:high], STACK[low + 1:high + 1]):
@@ -78,24 +79,29 @@ STRAP_GAP = 200
 def check_mos(w, l, fingers, tech):
     require(isinstance(fingers, int) and not isinstance(fingers, bool), "fingers", f"{fingers!r} is not a whole number")
     require(fingers >= 1, "fingers", f"{fingers} is below one finger")
+    on_grid(w, tech.grid, "w")
+    on_grid(l, tech.grid, "l")
     require(w >= tech.rule("difftap.2"), "w", f"{um(w)} um is below the channel width of difftap.2 (0.42 um)")
     require(l >= tech.rule("hvpoly.13"), "l", f"{um(l)} um is below the thick-oxide gate length of hvpoly.13 (0.5 um)")
 
 
 def mos_row(name, kind, w, l, gates, regions, body, dummy_net=None, strap_order=None,
-            strap_width=STRAP, kit="sky130"):
+            strap_width=STRAP, strap_gap=STRAP_GAP, kit="sky130"):
     """One diffusion row of gates at a common W and L.
 
     gates holds a net for every finger, or None for a dummy, which is tied to dummy_net with the outer
     diffusion beside it. regions holds the net of each diffusion strip (one more than gates). Gates share one
     poly bar above the row, each net of the strips gets a met2 strap below it, and body names the terminal
-    that a ring or well ties. Sizes are in nanometres.
+    that a ring or well ties. Straps wider than 3 um need a strap_gap of 280 nm (m2.3b). Sizes are in
+    nanometres.
     """
     tech = techfile.load(kit)
+    require(kind in FLAVOURS, "kind", f"{kind!r} is neither nfet nor pfet")
     flavour = FLAVOURS[kind]
     fingers = len(gates)
     check_mos(w, l, fingers, tech)
     require(len(regions) == fingers + 1, "regions", f"{len(regions)} strips for {fingers} fingers")
+    on_grid(strap_width, tech.grid, "strap_width")
     require(strap_width >= STRAP, "strap_width", f"{strap_width} nm is below {STRAP} nm (via.1a + m2.4)")
     active = [index for index, net in enumerate(gates) if net is not None]
     require(active, "gates", "every finger is a dummy")
@@ -182,7 +188,7 @@ def mos_row(name, kind, w, l, gates, regions, body, dummy_net=None, strap_order=
     straps = {}
     for net in order:
         straps[net] = db.Box(-100, y - strap_width, width + 100, y)
-        y -= strap_width + STRAP_GAP
+        y -= strap_width + strap_gap
 
     for index, net in enumerate(regions):
         x = index * pitch + 60

@@ -11,7 +11,7 @@ TAP = 170 + 2 * 120          # licon.1 with licon.7 on both sides
 RING_LI_INSET = 40           # li band of 330 nm, li.5 across the contacts
 RING_M1_INSET = 60           # m1 band of 290 nm, m1.5 across the mcons
 
-# Space from a device's shapes to the inner edge of a ring's tap
+# Space from the shapes inside a ring to the inner edge of its tap
 CLEARANCE = {
     "diff": 380,             # hvdifftap.15b, rounded up
     "poly": 75,              # poly.5 rounded up
@@ -19,18 +19,24 @@ CLEARANCE = {
     "li": 170 - RING_LI_INSET,
     "met1": 140 - RING_M1_INSET,
 }
+# A p+ ring around an n-well, and an n+ ring whose annular n-well must clear the p+ tap and n+ diff inside it
+CLEARANCE_P = {**CLEARANCE, "tap": 270, "nwell": 430}                 # difftap.3, hvdifftap.20
+CLEARANCE_ANNULAR = {**CLEARANCE, "tap": 430 + 330, "diff": 430 + 330,  # hvdifftap.20 and .18 past hvdifftap.19
+                     "nwell": 2000 + 330}                                # hvnwell.8
 
 
 def _annulus(outer, inner):
     return db.Region(outer) - db.Region(inner)
 
 
-def guard_ring(name, inner, kind, net, kit="sky130"):
+def guard_ring(name, inner, kind, net, well="solid", kit="sky130"):
     """A closed ring of tap around the box inner (nm), contacted to met1 all round.
 
-    kind "p" is p+ tap in the substrate; kind "n" is n+ tap with an n-well over the whole ring."""
+    kind "p" is p+ tap in the substrate. kind "n" is n+ tap in an n-well that covers the whole ring
+    (well "solid", for PMOS inside) or only a band under the tap (well "annular", around NMOS)."""
     tech = techfile.load(kit)
     require(kind in ("p", "n"), "kind", f"{kind!r} is neither p nor n")
+    require(well in ("solid", "annular"), "well", f"{well!r} is neither solid nor annular")
     require(inner.width() >= 2 * 170 and inner.height() >= 2 * 170, "inner", f"{inner} is too small for a ring")
     cell = Cell(name, tech, pins=[net])
     outer = inner.enlarged(TAP, TAP)
@@ -53,17 +59,20 @@ def guard_ring(name, inner, kind, net, kit="sky130"):
         _cuts_along(cell, band, "mcon", 170, 190, 120, horizontal=False, end=190)
 
     if kind == "n":
-        well = tech.rule("hvdifftap.19")
-        cell.box("nwell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
-        cover = outer.enlarged(well, well)
+        margin = tech.rule("hvdifftap.19")
+        cover = outer.enlarged(margin, margin)
+        if well == "solid":
+            cell.box("nwell", cover.left, cover.bottom, cover.right, cover.top)
+        else:
+            cell.insert("nwell", _annulus(cover, inner.enlarged(-margin, -margin)))
     else:
         grow = tech.rule("hvdifftap.22") + 5
         cover = outer.enlarged(grow, grow)
     cell.box("hvi", cover.left, cover.bottom, cover.right, cover.top)
     band = db.Box(outer.left + RING_M1_INSET, inner.bottom - TAP + RING_M1_INSET, outer.right - RING_M1_INSET,
                   inner.bottom - RING_M1_INSET)
-    cell.add_port(net, "met1", band, label=False)
-    cell.info.update(kind=kind, inner=inner, outer=outer, net=net)
+    cell.add_port(net, "met1", band)
+    cell.info.update(kind=kind, inner=inner, outer=outer, net=net, well=well if kind == "n" else None)
     return cell
 
 
@@ -80,10 +89,11 @@ def _cuts_along(cell, band, layer, size, space, across, horizontal, end=None):
             cell.box(layer, x, y, x + size, y + size)
 
 
-def ring_clearance(cell):
-    """The box that a ring must leave free around a cell's shapes."""
+def ring_clearance(cell, kind="p", well="solid"):
+    """The box that a ring of kind must leave free around a cell's shapes."""
+    table = CLEARANCE_P if kind == "p" else CLEARANCE_ANNULAR if well == "annular" else CLEARANCE
     area = db.Box()
-    for layer, space in CLEARANCE.items():
+    for layer, space in table.items():
         extent = cell.extent(layer)
         if not extent.empty():
             area += extent.enlarged(space, space)
@@ -95,13 +105,14 @@ def _snap_out(box, grid=5):
                   -(-box.top // grid) * grid)
 
 
-def ringed(inner, kind, net, name=None, kit="sky130"):
-    """inner placed inside a guard ring of kind on net; the body terminal of inner becomes net."""
+def ringed(inner, kind, net, well="solid", name=None, kit="sky130"):
+    """inner placed inside a guard ring of kind on net; the body terminal of inner, if open, becomes net."""
     name = name or f"{inner.name}_ring"
     cell = Cell(name, techfile.load(kit))
     ports = cell.place(inner)
-    free = ring_clearance(inner)
-    ring = guard_ring(f"ring_{kind}_{tag(free.width())}x{tag(free.height())}", free, kind, net, kit=kit)
+    free = ring_clearance(inner, kind, well)
+    shape = "" if kind == "p" else f"_{well}"
+    ring = guard_ring(f"ring_{kind}{shape}_{tag(free.width())}x{tag(free.height())}", free, kind, net, well, kit=kit)
     ring_ports = cell.place(ring)
     body = inner.info.get("body")
     pins = [net if pin == body else pin for pin in inner.pins]
@@ -110,5 +121,5 @@ def ringed(inner, kind, net, name=None, kit="sky130"):
     cell.lines.append(f"X1 {connections} {inner.name}")
     for port in ports + ring_ports:
         cell.add_port(port.net, port.layer, port.box)
-    cell.info.update(inner.info, ring=ring.info)
+    cell.info.update(inner.info, ring=ring.info, body=None)
     return cell

@@ -1,0 +1,170 @@
+Design review
+=============
+
+``ldo_1v8`` is a low-noise 1.8 V regulator tile for SKY130 that sits beside
+digital cores. It runs from VIN of 2.5 to 5.0 V, supplies 0 to 20 mA and is
+stable with an off-chip ceramic capacitor of 0.47 to 2.2 µF. VIN reaches 5 V,
+so every device is a thick-oxide 5 V type, and every device is drawn by Medlane
+from the design rules. The tile contains three blocks:
+
+- ``bgr``, a stacked-diode bandgap after "A Low-Noise Low Dropout Regulator in
+  0.18 µm CMOS" (section II), which gives VREF near 1.25 V.
+- ``error_amp``, a two-stage Miller amplifier with Rz in series with Cc, so the
+  loop sees a proportional-integral controller and the output pole is dominant.
+- ``pass_array``, about 120 pfet_g5v0d10v5 fingers of 10 µm at L = 0.5 µm, with
+  the divider R5/R4 that sets VOUT from VREF.
+
+Review of the plan
+------------------
+
+The review of the plan took place once, before any design work. It looked for
+three kinds of failure: normal operation, limits and mode changes, and the
+budgets. Concrete cases were worked with a nodal small-signal model of the loop
+and with single-device ngspice runs on the kit's models. Thirteen findings
+reduce to the eight in the table, and every fix was checked against the kit
+before the plan was changed.
+
+Two facts from the kit shape several findings:
+
+- The kit gives res_xhigh_po a tc1 of −1.47e-3 − 5e-7·Rs, but ngspice drops it
+  on the behavioural body, and a 0.35 × 35 µm resistor reads 257.9 kΩ at −40,
+  27 and 125 °C. Findings 1 and 3 therefore hold in silicon but show only in
+  part in simulation. We design for the documented coefficient and repeat the
+  loop and Iq checks in a study bench whose resistors carry it.
+- A 100/4 nfet_g5v0d10v5 at 2 µA has gm/Id of 19.2 /V.
+
+The pass finger current (356 µA at ss, 125 °C with the gate at 0.3 V) was
+checked twice. Load regulation (about 0.01 % with the Kelvin sense), the phase
+margin at the highest crossover (above 79°), VOUT accuracy, the headroom of both
+tails and convergence with the divider tap open were worked and found sound.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 7 27 20 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+     - State
+   * - 1
+     - Phase margin at light load (ff, 125 °C, 0.1 mA, 2.2 µF) is only 40 to
+       41° in the model. The Rz·Cc zero rises with the resistor and MIM
+       corners. The plan assumed gm/Id of 27 /V and gm_pass of 4.3 mS at
+       0.1 mA, where the kit gives about 19 /V (n ≈ 2) and 2.4 mS.
+     - high
+     - We place the zero near 1.8 kHz at tt, 27 °C (Cc of 60 to 75 pF with Rz
+       near 1.2 MΩ). The EA tail copies the VT/R current, so gm1·Rz stays
+       nearly constant. The sizing code computes the window at ff/125 °C and
+       ss/−40 °C from kit gm/Id and corners. The model then gives 68° as
+       simulated and 58° with the silicon resistor drift.
+     - ``loop`` pm_deg at ff and tt, 125 °C, 0.1 mA, 2.2 µF with
+       ``signoff sim --schematic``. A sizing unit test that requires the zero
+       below 0.7 times the lowest crossover and compares the gm/Id of each
+       device with one ngspice operating point.
+     - To be written with the sizing code and the ``loop`` bench, order of
+       work step 2.
+   * - 2
+     - CI overruns 60 minutes on two cores. The first lock meant about 390
+       clean and 90 fault runs, each spending about 7 s loading the kit's
+       corner section (58 core-minutes of loading), and the estimate assumed
+       eight cores.
+     - high
+     - Benches with common conditions share one deck (``reg`` for dc, PSRR
+       and noise, ``tran`` for the load step and start-up). Monte Carlo runs
+       only at VIN = 2.5 V with 40 samples at each temperature (120 runs). The
+       budget is kept in measured core-minutes.
+     - ``.ci/run`` timed on two cores (``taskset -c 0,1``) whenever runs are
+       added, with the elapsed time of each group printed. One timed run of
+       each bench on the extracted tile, entered in the budget table of the
+       README.
+     - ``.ci/run`` prints the time of each group now. The pinned timing
+       starts with the benches of order of work step 2, and the runs on the
+       extracted tile follow at step 4.
+   * - 3
+     - Iq at ff, 125 °C, 5 V and no load is about 240 µA instead of 172 µA,
+       because the VT/R currents double with the low resistor corner and the
+       resistor drift. A larger divider, the plan's remedy for the no-load
+       margin, would raise Iq to 330 to 390 µA.
+     - medium
+     - The no-load margin comes from the zero placement instead. The divider
+       draws about 60 µA at 27 °C. The Iq budget scales the bias copies by 2.0
+       and the divider by 1.5 at ff/125 °C, which gives 246 µA.
+     - ``reg`` iq_ua and ``loop`` pm_noload_deg at ff/125 °C/5.0 V and at
+       ss/−40 °C from one sizing. The resistor-drift study outside CI.
+     - Benches to be written at order of work step 2, the resistor-drift
+       study at step 5.
+   * - 4
+     - The Miller and input-pair faults patched only the sizing and the
+       schematic. Signoff judges the netlist extracted from the GDS of the
+       copy, which stays clean unless it is rebuilt, so the pm and noise rows
+       keep passing and neither fault can be caught.
+     - high
+     - The tile generator reads ``sizing.json``. Each spec fault patches
+       ``sizing.py`` and has a ``build`` that remakes the sizing and the tile.
+       One extraction per fault is counted in the CI budget.
+     - The ``[[fault]]`` entries, and a pytest that a patched sizing changes
+       the MIM area and the pair gate area in the built GDS.
+     - To be written with the tile layout and its faults, order of work
+       step 4.
+   * - 5
+     - Noise at 1 kHz (tt, 27 °C). The EA pair of 500 µm² per side gives
+       58 nV/√Hz rather than 120 and carries about 10 % of the noise power.
+       R1 thermal noise (111 nV/√Hz at VOUT), R2 (61), diode shot noise (62)
+       and the mirror copies were missing, and the √2 of the A1 pair was
+       dropped. The clean total of 230 to 320 nV/√Hz misses the stretch row.
+       With the pair cut to 1/8 the total stays near 320 to 400 nV/√Hz, so
+       the planted pair fault would pass the 500 nV/√Hz row.
+     - high
+     - The sizing code sums every term from device data and prints the EA
+       share and the faulted total. The A1 pair grows to about 2000 µm² per
+       side, and the stretch row gets more bandgap current. Pair areas are set
+       on their own merits. A fault that still passes is listed as a miss with
+       its figure, and the design is not made noisier to catch it.
+     - ``.noise`` of the ``bgr`` and ``error_amp`` schematics, with the
+       contribution of each device compared with the sizing terms. The pair
+       fault run with ``signoff sim --schematic`` before layout.
+     - To be written with the sizing code and the schematics, order of work
+       step 2.
+   * - 6
+     - PSRR at 1 kHz (ss, 125 °C, 2.5 V, 20 mA) is 38.6 dB with a
+       ground-referred second stage. The supply injection (gm + gds)·Zout
+       comes to 12.8 dB, which loop gain alone does not cover.
+     - medium
+     - The second stage is a PMOS common-source stage from VIN with an NMOS
+       sink, so the pass gate follows VIN (53 dB in the model). The PSRR
+       budget includes the injection term.
+     - ``reg`` psrr_1k_db at ss/125 °C/2.5 V/20 mA. The crossing study at ss
+       with low passives.
+     - The bench at order of work step 2, the crossing study at step 5.
+   * - 7
+     - The agreement check compares PSRR in dB within 25 %. It passes a model
+       whose transfer is off by a factor of 2 (50 against 44 dB, 12 %) or 4
+       (24 %).
+     - medium
+     - PSRR is compared as the linear magnitude \|vout/vin\| and noise in
+       nV/√Hz.
+     - Unit tests just past 25 % in both orders, and a missing and a garbled
+       figure that must fail. One run with the PSRR corner of the model
+       halved, which must fail.
+     - To be written with the Verilog-A model and its agreement check, order
+       of work step 7.
+   * - 8
+     - The plan named slow-cold and fast-hot at 2.5 V as crossings outside
+       the lock, but the ``at`` lists of the lock already run every corner at
+       −40 and 125 °C and at both VIN.
+     - low
+     - The crossings outside CI are passives against transistors (ss with low
+       R and C, ff with high, tt with each) and the skewed corners sf and fs.
+     - The crossing study, once for the shortest bench of each block.
+     - To be run with the corner closure, order of work step 5.
+
+Later cases
+-----------
+
+Cases found after this review are entered below the table as they are taken
+up, numbered on from 9 with the same columns.
