@@ -45,6 +45,33 @@ and `signoff lock` compares the project's copies with the lock. `signoff/medlane
 
 Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size below a rule minimum, off the grid or of the wrong type raises `SizeError` with the parameter's name.
 
+## Primitive cells
+
+`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` at commit 4c389e8.
+
+| Cell | Contents | Row | Worst figure |
+|---|---|---|---|
+| `nfet_w2_l0p5_nf4_dummies_ring` | nfet 4 × 2/0.5 µm with dummies, p+ ring | | |
+| `pfet_w2_l0p5_nf4_dummies_ring` | pfet 4 × 2/0.5 µm with dummies, n+ ring in its n-well | | |
+| `guard_ring_p` | p+ ring on VSS around a ringed pfet in its n-well | | |
+| `guard_ring_n` | n+ ring in an annular n-well on VDD around a ringed nfet | | |
+| `mirror_n` | nfet 1:4 mirror, 4/4 µm fingers, p+ ring | ratio 3.9 to 4.1 at 5 µA, OUT at VDD/2 | 4.053 (ff, 125 °C, 5.0 V) |
+| `mirror_p` | pfet 1:4 mirror, 4/4 µm fingers, n+ ring | ratio 3.9 to 4.1 at 5 µA, OUT at VDD/2 | 4.079 (ff, 125 °C, 5.0 V) |
+| `pass_array` | 120 pfet fingers of 10/0.5 µm in 4 rows, n+ and p+ rings, extracted with wire resistance | at least 20 mA with the gate at 0.3 V and 0.7 V of dropout | 39.96 mA (ss, 125 °C, 2.5 V) |
+
+The pass array's wires and cut arrays are sized for 20 mA from the kit's current limits at 90 °C, halved for 125 °C. Its worst ratio of current to limit is 0.9996, on the met3 buses.
+
 ## CI
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
+
+The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 4c389e8 with an empty HOME.
+
+| Group | Time |
+|---|---|
+| install | 9 s |
+| build | 0 s |
+| tests (589) | 5 s |
+| `signoff run signoff/medlane.toml` (36 bench runs) | 25 s |
+| `signoff run signoff/ldo_1v8.toml` (no bench yet) | 1 s |
+| total | 40 s |
