@@ -240,3 +240,32 @@ def mos(kind, w, l, fingers=1, dummies=True, name=None, kit="sky130"):
     name = name or f"{kind}_w{tag(w_nm)}_l{tag(l_nm)}_nf{fingers}" + ("_dummies" if dummies else "")
     return mos_row(name, kind, w_nm, l_nm, gates, regions, body="B", dummy_net="S" if dummies else None,
                    strap_order=["S", "D"], kit=kit)
+
+
+# TAPS
+def tap(kind, width, height, net, name=None, kit="sky130"):
+    """A contacted tap of width x height um on net: p+ in the substrate, or n+ in its own n-well."""
+    require(kind in ("p", "n"), "kind", f"{kind!r} is neither p nor n")
+    tech = techfile.load(kit)
+    width_nm, height_nm = nm(width, "width"), nm(height, "height")
+    across = CONTACT + 2 * tech.rule("licon.7")
+    require(width_nm >= across, "width", f"{um(width_nm)} um is below {um(across)} um (licon.1 with licon.7)")
+    require(height_nm >= across, "height", f"{um(height_nm)} um is below {um(across)} um (licon.1 with licon.7)")
+    cell = Cell(name or f"tap_{kind}_{tag(width_nm)}x{tag(height_nm)}", tech, pins=[net])
+    cell.box("tap", 0, 0, width_nm, height_nm)
+    implant = tech.rule("nsd.5a")
+    cell.box("psdm" if kind == "p" else "nsdm", -implant, -implant, width_nm + implant, height_nm + implant)
+    inset = tech.rule("licon.7") - LI_END
+    cell.box("li", inset, inset, width_nm - inset, height_nm - inset)
+    cut_array(cell, "licon", db.Box(0, 0, width_nm, height_nm), CONTACT, 170, tech.rule("licon.7"))
+    metal = cell.box("met1", M1_SIDE, M1_SIDE, width_nm - M1_SIDE, height_nm - M1_SIDE)
+    cut_array(cell, "mcon", db.Box(inset, inset, width_nm - inset, height_nm - inset), 170, 190, M1_SIDE)
+    if kind == "n":
+        well = tech.rule("hvdifftap.19")
+        cell.box("nwell", -well, -well, width_nm + well, height_nm + well)
+        cover = well
+    else:
+        cover = tech.rule("hvdifftap.22") + 5
+    cell.box("hvi", -cover, -cover, width_nm + cover, height_nm + cover)
+    cell.add_port(net, "met1", metal)
+    return cell

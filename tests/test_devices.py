@@ -228,3 +228,25 @@ def test_sizes():
         nm(0.4201, "w")
     with pytest.raises(SizeError, match=r"^w: "):
         nm(True, "w")
+
+
+# TAPS
+@pytest.mark.parametrize("kind, width, height", [("p", 0.41, 0.41), ("n", 3, 0.41), ("p", 2.005, 2), ("n", 2, 2)])
+def test_tap_on_grid_with_its_port(kind, width, height):
+    cell = devices.tap(kind, width, height, "VSUB")
+    assert off_grid(cell) == []
+    assert cell.pins == ["VSUB"]
+    assert cell.port("VSUB", "met1")
+    assert cell.region("licon").count() >= 1
+    assert (cell.region("nwell").is_empty()) == (kind == "p")
+
+
+@pytest.mark.parametrize("parameter, sizes", [
+    ("width", ("p", 0.405, 1)),
+    ("height", ("n", 1, 0.405)),
+    ("width", ("p", 1.003, 1)),
+    ("kind", ("x", 1, 1)),
+])
+def test_tap_bad_size(parameter, sizes):
+    with pytest.raises(SizeError, match=rf"^{parameter}:"):
+        devices.tap(*sizes, "VSUB")

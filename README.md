@@ -40,7 +40,7 @@ and `signoff lock` compares the project's copies with the lock. `signoff/medlane
 |---|---|
 | `medlane.tech` | GDS layers, rule values named after the kit's periphery rules, current limits |
 | `medlane.cell` | the cell: layout, ports, subcircuit, size checks |
-| `medlane.devices` | nfet_g5v0d10v5 and pfet_g5v0d10v5 rows with fingers and dummies, cut arrays, via stacks |
+| `medlane.devices` | nfet_g5v0d10v5 and pfet_g5v0d10v5 rows with fingers and dummies, p+ and n+ taps, cut arrays, via stacks |
 | `medlane.blocks` | guard rings, current mirrors, the pass-device array |
 
 Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size below a rule minimum, off the grid or of the wrong type raises `SizeError` with the parameter's name.
