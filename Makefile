@@ -1,12 +1,34 @@
 PYTHON ?= python3
 BUILD := build
+DESIGN := designs/ldo_1v8
+XSCHEMRC := $(DESIGN)/xschem/xschemrc
+# Many xschem runs can start together under make -j, which needs the undo buffer in memory.
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all layout test clean
+CELLS := $(patsubst $(DESIGN)/xschem/%.sch,%,$(filter-out $(DESIGN)/xschem/tb_%.sch,$(wildcard $(DESIGN)/xschem/*.sch)))
+BENCHES := $(patsubst $(DESIGN)/xschem/tb_%.sch,%,$(wildcard $(DESIGN)/xschem/tb_*.sch))
 
-all: layout
+.PHONY: all layout netlists test clean
+
+all: layout netlists
 
 layout:
 	$(PYTHON) -m medlane.build $(BUILD)
+
+netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCHES:%=$(BUILD)/benches/%.spice)
+
+$(BUILD)/xschem/%.spice: $(DESIGN)/xschem/%.sch $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
+	@mkdir -p $(@D)
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -N $(@F) -o $(@D) $<
+	$(PYTHON) -m medlane.netlist_check $@
+
+$(BUILD)/benches/%.spice: $(DESIGN)/xschem/tb_%.sch $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
+	@mkdir -p $(@D)
+	$(XSCHEM) -N $(@F) -o $(@D) $<
+	$(PYTHON) -m medlane.netlist_check $@
+
+$(HOME)/.xschem:
+	mkdir -p $@
 
 test:
 	$(PYTHON) -m pytest -q
