@@ -8,9 +8,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS := $(patsubst $(DESIGN)/xschem/%.sch,%,$(filter-out $(DESIGN)/xschem/tb_%.sch,$(wildcard $(DESIGN)/xschem/*.sch)))
 BENCHES := $(patsubst $(DESIGN)/xschem/tb_%.sch,%,$(wildcard $(DESIGN)/xschem/tb_*.sch))
 
-.PHONY: all layout netlists test clean
+.PHONY: all layout sizing netlists test clean
 
-all: layout netlists
+all: sizing layout netlists
+
+sizing:
+	@mkdir -p $(BUILD)
+	$(PYTHON) $(DESIGN)/sizing.py > $(BUILD)/sizing.txt || { cat $(BUILD)/sizing.txt; exit 1; }
 
 layout:
 	$(PYTHON) -m medlane.build $(BUILD)

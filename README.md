@@ -6,7 +6,7 @@ The library is proved on `ldo_1v8`, a low-noise 1.8 V regulator tile (VIN 2.5 to
 
 ## Set-up
 
-The library needs Python 3.10 or newer with `klayout` and `numpy`, and the tests add `pytest`, `scipy` and `spicelib`. Sign-off needs `signoff` on the PATH, with Magic, netgen, KLayout and ngspice, and the SKY130 kit in `$PDK_ROOT/sky130A`.
+The library needs Python 3.11 or newer with `klayout` and `numpy`, and the tests add `pytest`, `scipy` and `spicelib`. Sign-off needs `signoff` on the PATH, with Magic, netgen, KLayout and ngspice, and the SKY130 kit in `$PDK_ROOT/sky130A`.
 
 Build every layout and netlist from source (the main job):
 
