@@ -96,8 +96,11 @@ Findings
        and the divider by 1.5 at ff/125 °C, which gives 246 µA.
      - ``reg`` iq_ua and ``loop`` pm_noload_deg at ff/125 °C/5.0 V and at
        ss/−40 °C from one sizing. The resistor-drift study outside CI.
-     - Benches to be written at order of work step 2, the resistor-drift
-       study at step 5.
+     - ``reg`` iq_ua run on the schematic with ``signoff sim
+       signoff/ldo_1v8.toml reg --schematic`` (commit 9ca4cd9): 208 µA at
+       ff/125 °C/5.0 V, the worst of the 18 points, against 238 µA that the
+       sizing code gives with the kit's documented coefficient. The ``loop``
+       bench and the resistor-drift study are not written yet.
    * - 4
      - The Miller and input-pair faults patched only the sizing and the
        schematic. Signoff judges the netlist extracted from the GDS of the
@@ -128,8 +131,12 @@ Findings
      - ``.noise`` of the ``bgr`` and ``error_amp`` schematics, with the
        contribution of each device compared with the sizing terms. The pair
        fault run with ``signoff sim --schematic`` before layout.
-     - To be written with the sizing code and the schematics, order of work
-       step 2.
+     - The sizing code sums every term. The ``reg`` run above gives
+       331.5 nV/√Hz at ff/−40 °C/5.0 V, the worst point, where the sizing code
+       predicts 331.2. The per-device ``.noise`` comparison of ``bgr`` and
+       ``error_amp`` and the pair-eighth run are not done yet; the sizing code
+       predicts 376 to 403 nV/√Hz for the pair at 1/8, below the 500 nV/√Hz
+       row.
    * - 6
      - PSRR at 1 kHz (ss, 125 °C, 2.5 V, 20 mA) is 38.6 dB with a
        ground-referred second stage. The supply injection (gm + gds)·Zout
@@ -140,7 +147,9 @@ Findings
        budget includes the injection term.
      - ``reg`` psrr_1k_db at ss/125 °C/2.5 V/20 mA. The crossing study at ss
        with low passives.
-     - The bench at order of work step 2, the crossing study at step 5.
+     - ``reg`` psrr_1k_db on the schematic in the same run: 46.2 dB at
+       ss/125 °C/2.5 V, the least of the 18 points. The crossing study is not
+       done yet.
    * - 7
      - The agreement check compares PSRR in dB within 25 %. It passes a model
        whose transfer is off by a factor of 2 (50 against 44 dB, 12 %) or 4
@@ -167,4 +176,56 @@ Later cases
 -----------
 
 Cases found after this review are entered below the table as they are taken
-up, numbered on from 9 with the same columns.
+up, numbered on from 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 12 45
+
+   * - No.
+     - Failing case
+     - Severity
+     - State
+   * - 9
+     - After a load release from 20 mA at 5 V the first stage keeps charging
+       Cc while the pass gate sits at VIN, and Cc winds up by several volts.
+       The next 20 mA step then has to recover that charge through Rz, and
+       VOUT can fall about 130 mV, below 1.728 V. A bench that starts from a
+       settled state sees only about 25 mV.
+     - high
+     - The error amplifier carries a clamp (MCL, a long diode-connected pfet
+       from VIN to node 1) that stops node 1 just below its working range.
+       The 20-0-20 mA sequence with gaps of 0.1 to 2 ms is not simulated yet
+       and is written into the ``tran`` bench's pending row.
+   * - 10
+     - At VIN 2.5 V and −40 °C with fast NMOS and slow PMOS, the A1 pair's
+       sources rise and leave A1 no swing to pull the mirror gate down, so the
+       branch current and VREF fall. The locked corners never skew the two
+       devices.
+     - medium
+     - Not run yet. The run of the bandgap at fs, −40 °C and 2.5 V is written
+       into the crossing study's pending row.
+   * - 11
+     - Start-up is tested only with a 1 µs VIN edge, which can start the
+       bandgap through its capacitor even with a dead start-up leg. With a
+       10 ms ramp the core can stay at zero current.
+     - medium
+     - The A1 capacitor sits from the mirror gate to VIN, so it holds the
+       mirror off rather than on during a ramp and the start-up leg must do
+       the work. The 10 ms ramp from discharged nodes, held to 1.728 to
+       1.872 V at every corner, is written into the ``tran`` bench's pending
+       row and is not simulated yet.
+   * - 12
+     - Newton from zero often settles the tile on a far root. The
+       res_xhigh_po body's voltage coefficient turns its resistance negative
+       above about 90 V across R5, and with an ideal 20 mA load VOUT can be
+       driven negative, so the operating point lands with FB near ±131 V and
+       the pass device fully on.
+     - high
+     - The divider is res_high_po, whose body is a plain resistor (and whose
+       temperature coefficient ngspice keeps). The bench load fades out below
+       0.3 V, and the bench sets nodesets on VOUT, FB, VREF and the mirror
+       gate with 1000 iterations. All 54 load, corner and supply points of a
+       sweep then reached the regulating solution, but 19 of 120 mismatch runs
+       of ``reg`` still end in an ngspice overflow, so ``vout_mc`` stays
+       pending.
