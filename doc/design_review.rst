@@ -99,7 +99,9 @@ Findings
      - ``reg`` iq_ua run on the schematic with ``signoff sim
        signoff/ldo_1v8.toml reg --schematic`` (commit 9ca4cd9): 208 µA at
        ff/125 °C/5.0 V, the worst of the 18 points, against 238 µA that the
-       sizing code gives with the kit's documented coefficient. The ``loop``
+       sizing code gives with the kit's documented coefficient. At tt/27 °C
+       the run gives 149.8 µA (2.5 V) and 150.6 µA (5.0 V) against the sizing
+       code's 147.9 µA at 3.3 V. The ``loop``
        bench and the resistor-drift study are not written yet.
    * - 4
      - The Miller and input-pair faults patched only the sizing and the
