@@ -65,13 +65,13 @@ The pass array's wires and cut arrays are sized for 20 mA from the kit's current
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
 
-The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 4c389e8 with an empty HOME.
+The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3ec9c22 with an empty HOME. The `ldo_1v8` run simulates the `reg` bench on the schematic at 18 corner points and 120 mismatch samples, about 8 s of core time a run.
 
 | Group | Time |
 |---|---|
 | install | 9 s |
-| build | 0 s |
-| tests (589) | 5 s |
-| `signoff run signoff/medlane.toml` (36 bench runs) | 25 s |
-| `signoff run signoff/ldo_1v8.toml` (no bench yet) | 1 s |
-| total | 40 s |
+| build | 2 s |
+| tests (660) | 4 s |
+| `signoff run signoff/medlane.toml` (36 bench runs) | 16 s |
+| `signoff run signoff/ldo_1v8.toml` (138 `reg` runs) | 548 s |
+| total | 579 s |
