@@ -108,6 +108,29 @@ def test_gm_over_id_of_each_device_type_matches_an_ngspice_operating_point(desig
     assert float(re.search(r"^v\(top\) = (\S+)", text, re.M)[1]) == pytest.approx(cached["q"]["top"], abs=1e-3)
 
 
+def test_divider_resistor_formula_matches_an_ngspice_operating_point(design, tmp_path):
+    r4 = design.tile["R4"]
+    volts = design.vref
+    deck = "\n".join([
+        "* one divider resistor", sizing.models("tt"), ".temp 27",
+        f"Vtop top 0 {volts}", f"Xr 0 top 0 sky130_fd_pr__res_xhigh_po_5p73 L={r4['L']} mult=1 m=1",
+        ".control", "op", "print -i(vtop)", ".endc", ".end", ""])
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "op.sp").write_text(deck)
+    text = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300).stdout
+    simulated = volts / float(re.search(r"^-i\(vtop\) = (\S+)", text, re.M)[1])
+    body, heads = sizing._resistor_parts(r4["W"], r4["L"], "typ", "tt")
+    formula = body * sizing.body_factor(r4["W"], r4["L"], volts, -volts) + heads
+    assert simulated == pytest.approx(formula, rel=2e-4)
+    assert simulated == pytest.approx(volts / sizing.LDO["divider"], rel=1e-3)
+
+
+def test_body_factor_falls_with_the_drop_and_the_end_voltage():
+    assert sizing.body_factor(5.73, 57.8, 0.0, 0.0) == pytest.approx(1.0, abs=1e-12)
+    assert sizing.body_factor(5.73, 57.8, 1.2, 0.0) < 1.0
+    assert sizing.body_factor(5.73, 57.8, 0.0, -1.8) < sizing.body_factor(5.73, 57.8, 0.0, -1.2) < 1.0
+
+
 def test_one_cached_point_is_simulated_again(design, tmp_path):
     point = design._bias_points(*TYPICAL)["ea_pair"]
     again = sizing.characterise([point], tmp_path)[sizing._key(point)]

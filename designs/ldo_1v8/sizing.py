@@ -94,8 +94,8 @@ LDO = {
     "divider": 60e-6,              # tt 27 C
     "devices": {
         "MP": {"model": PFET, "W": 10.0, "L": 0.5, "mult": 120, "reason": "20 mA at ss 125 C with 0.7 V dropout, wiring margin"},
-        "R5": {"W": 2.85, "family": "high_po", "reason": "divider top, VSENSE to FB; high_po has no voltage coefficient"},
-        "R4": {"W": 2.85, "family": "high_po", "reason": "divider bottom, FB to VSS"},
+        "R5": {"W": 5.73, "reason": "divider top, VSENSE to FB; the widest body has the least voltage coefficient"},
+        "R4": {"W": 5.73, "reason": "divider bottom, FB to VSS"},
     },
 }
 
@@ -104,6 +104,9 @@ LOADS = {"none": 0.0, "light": 0.1e-3, "full": 20e-3}
 COUT = (0.47e-6, 2.2e-6)
 VIN = (2.5, 5.0)
 ZERO_MARGIN = 0.7                  # zero over the lowest crossover, at most
+WINDOW_MARGIN = 0.04               # VREF window beyond its corners, V
+VSG_MARGIN = 0.25                  # pass and second-stage VSG windows beyond their corners, V
+FB_ERROR = 0.01                    # FB from VREF in regulation, at most, V
 POLE_MARGIN = 3.0                  # Rz C1 pole over the highest crossover, at least
 
 # KIT
@@ -180,12 +183,26 @@ def resistance(width, length, passives="typ", process="tt", temp=None, family="x
             + heads * _drift(-4.3e-4, -1.3e-5, temp) / _drift(-4.3e-4, -1.3e-5, ROOM))
 
 
-def resistor_length(width, value, name, family="xhigh_po"):
+def body_factor(width, length, volts, substrate):
+    """The res_xhigh_po body's voltage and substrate terms, with volts across the body and substrate = v(sub, r1)."""
+    leff = length - 0.0592
+    efac = (1 + -0.2874 / width + 0.5252 * min(0.2, leff - 0.5) * math.log(leff / width)) / leff
+    voltage = 1.1228 - 0.1228 * math.sqrt(1 + (1.304 * abs(volts) * efac) ** 2)
+    plate = (1.2 + 41.26e-3 * math.tanh(8.697e-3 * (min(2 * substrate, 24) + 39.86))) / (1.2 + 41.26e-3 * math.tanh(8.697e-3 * 39.86))
+    return voltage * plate
+
+
+def resistor_length(width, value, name, family="xhigh_po", volts=0.0, substrate=0.0):
+    """Body length for value ohms at tt; volts and substrate as body_factor takes them, for res_xhigh_po."""
     if value <= 0:
         raise SizingError(f"{name}: resistance must be positive, not {value}")
     unit, heads = _resistor_parts(width, 1.0, "typ", "tt", family)
     empty, _ = _resistor_parts(width, 0.0, "typ", "tt", family)
     length = (value - heads - empty) / (unit - empty)
+    if family == "xhigh_po" and (volts or substrate):
+        for _ in range(4):
+            body = (value - heads) / body_factor(width, length, volts, substrate)
+            length = (body - empty) / (unit - empty)
     if length < 0.5:
         raise SizingError(f"{name}: {value:.4g} ohm needs a body shorter than 0.5 um at {width} um")
     return on_grid(length)
@@ -636,8 +653,10 @@ class Design:
         ldo, tile = self.ldo, self.tile
         if not self.vref < ldo["vout"]:
             raise SizingError(f"ldo_1v8 vout {ldo['vout']} V must be above VREF {self.vref:.3f} V")
-        for name, value in (("R4", self.vref / ldo["divider"]), ("R5", (ldo["vout"] - self.vref) / ldo["divider"])):
-            tile[name]["L"] = resistor_length(tile[name]["W"], value, f"ldo_1v8 {name}", tile[name].get("family", "xhigh_po"))
+        # The body terms take the drop across each resistor and its r1 end below VSS: R4 runs VSS to FB, R5 FB to VSENSE.
+        for name, volts, end in (("R4", self.vref, self.vref), ("R5", ldo["vout"] - self.vref, ldo["vout"])):
+            tile[name]["L"] = resistor_length(tile[name]["W"], volts / ldo["divider"], f"ldo_1v8 {name}",
+                                              tile[name].get("family", "xhigh_po"), volts, -end)
         self.r4, self.r5 = _resistor(tile["R4"], "tt"), _resistor(tile["R5"], "tt")
         self.gain = 1 + self.r5 / self.r4
         self.beta = 1 / self.gain
@@ -818,6 +837,26 @@ class Design:
                 "startup_threshold": pull_up / sense * self.bgr["current"] * self.scale(corner, temp),
                 "clamp_margin": found["ea_clamp"]["vgs"] - found["ea_second"]["vgs"]}
 
+    # OPERATING-POINT WINDOWS
+    def windows(self):
+        """Where a bench's operating point must sit for the tile to be regulating, at any corner and sample.
+
+        A wrong root rails the pass gate or node 1, or leaves VREF near 0.7 V, far outside these.
+        """
+        vrefs = [self.vref_at(*condition) for condition in CONDITIONS]
+        vref = (min(vrefs) - WINDOW_MARGIN, max(vrefs) + WINDOW_MARGIN)
+        passes, seconds = [], []
+        for condition in CONDITIONS:
+            passes += [point["vgs"] for point in self._measure(self._pass_points(*condition)).values()]
+            seconds.append(self._measure(self._bias_points(*condition))["ea_second"]["vgs"])
+        return {
+            "window_vref_v": [round(value, 4) for value in vref],
+            "window_vout_v": [round(value * self.gain, 4) for value in vref],
+            "window_fb_error_v": FB_ERROR,
+            "window_pass_vsg_v": [round(min(passes) - VSG_MARGIN, 4), round(max(passes) + VSG_MARGIN, 4)],
+            "window_second_vsg_v": [round(min(seconds) - VSG_MARGIN, 4), round(max(seconds) + VSG_MARGIN, 4)],
+        }
+
     # SUMMARY
     def checks(self):
         both = list(self.corners.items()) + [((*condition, "silicon"), figures) for condition, figures in self.silicon.items()]
@@ -873,6 +912,7 @@ class Design:
             "noise_faulted_worst_v": faulted[1]["noise_faulted"], "noise_amp_share_tt": typical["noise_amp_share"],
             "iq_tt_a": sum(typical["iq"].values()), "iq_ff_125_silicon_a": sum(hot["iq"].values()),
         }
+        values.update(self.windows())
         return {name: _tidy(value) for name, value in values.items()}
 
 
