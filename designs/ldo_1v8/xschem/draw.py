@@ -37,7 +37,9 @@ def chain(name, top, bottom, count):
 
 
 # BANDGAP
-BGR_PINS = [("VIN", "iopin"), ("VSS", "iopin"), ("VREF", "opin"), ("IB1", "opin"), ("IB2", "opin")]
+# A1OUT and PG are joined in the tile. The block bench opens the A1 loop between them for its probe.
+BGR_PINS = [("VIN", "iopin"), ("VSS", "iopin"), ("VREF", "opin"), ("IB1", "opin"), ("IB2", "opin"), ("A1OUT", "opin"),
+            ("PG", "ipin")]
 BGR = [
     ("MIRROR COPIES", [
         ("MPQ1", pmos("TOPA", "PG")), ("MPQ4", pmos("E4", "PG")), ("MPR1", pmos("TOPB", "PG")),
@@ -47,8 +49,8 @@ BGR = [
         ("Q1", pnp("VSS", "E4", "TOPA")), ("Q4", pnp("VSS", "VSS", "E4")),
         ("Q2", pnp("VSS", "E5", "E2")), ("Q5", pnp("VSS", "VSS", "E5")), ("Q3", pnp("VSS", "VSS", "E3"))]),
     ("A1, ITS TAIL AND COMPENSATION", [
-        ("MA1", nmos("D1", "TOPB", "TAIL")), ("MA2", nmos("PG", "TOPA", "TAIL")),
-        ("ML1", pmos("D1", "D1")), ("ML2", pmos("PG", "D1")),
+        ("MA1", nmos("D1", "TOPB", "TAIL")), ("MA2", nmos("A1OUT", "TOPA", "TAIL")),
+        ("ML1", pmos("D1", "D1")), ("ML2", pmos("A1OUT", "D1")),
         ("MT", nmos("TAIL", "NB")), ("MB", nmos("NB", "NB")),
         ("CC", {"c0": "PG", "c1": "VIN"})]),
     ("START-UP", [("MS1", nmos("X", "NB")), ("MS2", nmos("PG", "X"))]),
@@ -73,7 +75,7 @@ AMP = [
 LDO_PINS = [("VIN", "iopin"), ("VSS", "iopin"), ("VOUT", "opin"), ("VSENSE", "ipin")]
 LDO = [
     ("BLOCKS", [
-        ("XBGR", {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "IB1": "IB1", "IB2": "IB2"}),
+        ("XBGR", {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "IB1": "IB1", "IB2": "IB2", "A1OUT": "PG", "PG": "PG"}),
         ("XAMP", {"VIN": "VIN", "VSS": "VSS", "REF": "VREF", "FB": "FB", "IB1": "IB1", "IB2": "IB2",
                   "GATE": "GATE"})]),
     ("PASS DEVICE AND DIVIDER", [

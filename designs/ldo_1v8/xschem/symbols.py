@@ -3,7 +3,8 @@
 import pathlib
 
 BLOCKS = {
-    "bgr": ([("VIN", "inout"), ("VSS", "inout")], [("VREF", "out"), ("IB1", "out"), ("IB2", "out")]),
+    "bgr": ([("VIN", "inout"), ("VSS", "inout")],
+            [("VREF", "out"), ("IB1", "out"), ("IB2", "out"), ("A1OUT", "out"), ("PG", "in")]),
     "error_amp": ([("VIN", "inout"), ("VSS", "inout"), ("REF", "in"), ("FB", "in"), ("IB1", "in"), ("IB2", "in")],
                   [("GATE", "out")]),
     "ldo_1v8": ([("VIN", "inout"), ("VSS", "inout")], [("VOUT", "out"), ("VSENSE", "in")]),
