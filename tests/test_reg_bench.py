@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import pathlib
@@ -11,8 +12,9 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "reg.spice"
 STANDIN = ROOT / "tests" / "cases" / "reg_standin.spice"
 LIMITS = ROOT / "signoff" / "ldo_1v8.limits.toml"
+SIZING = ROOT / "designs" / "ldo_1v8" / "sizing.json"
 
-SINGLE = ("load_reg_pct", "iq_ua", "line_reg_pct_per_v", "psrr_1k_db", "psrr_100k_db", "noise_1k_nv")
+SINGLE = ("regulating", "load_reg_pct", "iq_ua", "line_reg_pct_per_v", "psrr_1k_db", "psrr_100k_db", "noise_1k_nv")
 LOADS = 5
 KIT_MODELS = re.compile(r"/libs\.tech/|sky130\.lib\.spice")
 VALUE = re.compile(r"\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")   # print adds op3. to another plot's vector
@@ -63,7 +65,7 @@ def deck():
     return DECK.read_text()
 
 
-def on_standin(text, params=(), standin=True, mismatch=False):
+def on_standin(text, params=(), standin=True, mismatch=False, temp=27):
     """The deck as signoff runs it: no title, no kit models and no copy of the tile, with parameters after it."""
     body, depth = [], 0
     for line in text.splitlines()[1:]:
@@ -79,7 +81,7 @@ def on_standin(text, params=(), standin=True, mismatch=False):
                 continue
             body.append(line)
     switch = f".param MC_MM_SWITCH={int(mismatch)}"
-    head = [switch, *[f".include {STANDIN}"] * standin]
+    head = [switch, f".temp {temp}", *[f".include {STANDIN}"] * standin]
     tail = [f".param {name}={value}" for name, value in params] + [switch]
     return "\n".join(["* reg bench on the stand-in", *head, *body, *tail, ".end"]) + "\n"
 
@@ -174,6 +176,11 @@ def test_output_noise(standin_run):
     assert found["noise_1k_nv"][0] == pytest.approx(NOISE, rel=RELATIVE)
 
 
+def test_standin_is_regulating(standin_run):
+    _, found = standin_run
+    assert found["regulating"] == [1.0]
+
+
 def test_rows_that_the_standin_breaks(standin_run):
     vdd, found = standin_run
     stretch = {"psrr_100k", "noise_1k_stretch"}
@@ -210,6 +217,56 @@ def test_cout_parameter_sets_the_capacitor(deck, tmp_path):
     assert decibels_as_gain(found["psrr_100k_db"][0]) == pytest.approx(decibels_as_gain(PSRR_100K_2U2), rel=RELATIVE)
 
 
+# OPERATING-POINT WINDOWS
+def bench_windows(text):
+    control = text.split(".control", 1)[1]
+    return {name: float(value) for name, value in re.findall(r"^let (\w+_(?:lo|hi)|fb_error) = (\S+)$", control, re.M)}
+
+
+def test_windows_are_those_of_sizing(deck):
+    figures_ = json.loads(SIZING.read_text())["figures"]
+    expected = {"fb_error": figures_["window_fb_error_v"]}
+    for name, key in (("vref", "vref"), ("vout", "vout"), ("pass", "pass_vsg"), ("second", "second_vsg")):
+        expected[f"{name}_lo"], expected[f"{name}_hi"] = figures_[f"window_{key}_v"]
+    assert bench_windows(deck) == expected
+
+
+# Each stand-in value sits 0.5 mV inside or outside one bound. Over the proved points VOUT spans
+# standin_vout - 10 mV (20 mA at 2.5 V) to standin_vout + 0.955 mV (0.1 mA at 5.0 V), and FB sits
+# standin_fb_error above VREF.
+WINDOW_CASES = [
+    ("vref_lo", "standin_vref", 0.0, 1), ("vref_hi", "standin_vref", 0.0, -1),
+    ("vout_lo", "standin_vout", 0.010, 1), ("vout_hi", "standin_vout", -0.000955, -1),
+    ("fb_error", "standin_fb_error", 0.0, -1),
+    ("pass_lo", "standin_pass_vsg", 0.0, 1), ("pass_hi", "standin_pass_vsg", 0.0, -1),
+    ("second_lo", "standin_second_vsg", 0.0, 1), ("second_hi", "standin_second_vsg", 0.0, -1),
+]
+
+
+@pytest.mark.parametrize("bound, parameter, offset, inward", WINDOW_CASES, ids=[case[0] for case in WINDOW_CASES])
+@pytest.mark.parametrize("side", ["inside", "outside"])
+def test_each_window_bound(deck, tmp_path, bound, parameter, offset, inward, side):
+    limit = bench_windows(deck)[bound]
+    value = limit + offset + inward * (0.0005 if side == "inside" else -0.0005)
+    code, log = run(tmp_path, on_standin(deck, [("vdd", 2.5), (parameter, value)]))
+    assert code == 0, log
+    assert figures(log)["regulating"] == [1.0 if side == "inside" else 0.0]
+
+
+def test_a_wrong_root_is_not_regulating(deck, tmp_path):
+    # VREF at 0.70 V and VOUT at 1.03 V, as one mismatch sample once settled
+    code, log = run(tmp_path, on_standin(deck, [("vdd", 2.5), ("standin_vref", 0.70), ("standin_vout", 1.03)]))
+    assert code == 0, log
+    assert figures(log)["regulating"] == [0.0]
+    assert "outside its windows" in log
+
+
+def test_a_run_at_125_c_reads_its_temperature_and_regulates(deck, tmp_path):
+    code, log = run(tmp_path, on_standin(deck, [("vdd", 2.5)], temp=125))
+    assert code == 0, log
+    assert figures(log)["regulating"] == [1.0]
+
+
 # DECK STRUCTURE
 def test_probe_sits_between_vout_and_vsense(deck):
     netlist = deck.split(".control")[0]
@@ -224,7 +281,8 @@ def test_probe_sits_between_vout_and_vsense(deck):
 
 
 # PARSER AND FAILED RUNS
-GOOD_LOG = """iq_ua = 1.0000180000e+02
+GOOD_LOG = """regulating = 1.0000000000e+00
+iq_ua = 1.0000180000e+02
 vout = 1.7999499991e+00
 vout = 1.7994999991e+00
 vout = 1.7974999991e+00
