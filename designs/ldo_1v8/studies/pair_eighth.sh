@@ -10,7 +10,9 @@ cd "$copy"
 patch -p1 < "$root/designs/ldo_1v8/studies/pair_eighth.patch" >&2
 
 # PREDICTION
-python3 -c 'import json; f = json.load(open("designs/ldo_1v8/sizing.json"))["figures"]; print(f"sizing prediction, worst corner: {f[\"noise_faulted_worst_v\"] * 1e9:.1f}")'
+echo "# reg on the schematic of a copy with the error-amplifier pair at 1/8 of its area (pair_eighth.patch)"
+echo "# made by designs/ldo_1v8/studies/pair_eighth.sh on commit $(git -C "$root" rev-parse --short HEAD); corner, temp (C), VIN (V), noise_1k_nv"
+python3 -c 'import json; figures = json.load(open("designs/ldo_1v8/sizing.json"))["figures"]; print("sizing prediction, worst corner: %.1f" % (figures["noise_faulted_worst_v"] * 1e9))'
 
 # REBUILD
 python3 designs/ldo_1v8/sizing.py > /dev/null
