@@ -97,12 +97,15 @@ Findings
      - ``reg`` iq_ua and ``loop`` pm_noload_deg at ff/125 °C/5.0 V and at
        ss/−40 °C from one sizing. The resistor-drift study outside CI.
      - ``reg`` iq_ua run on the schematic with ``signoff sim
-       signoff/ldo_1v8.toml reg --schematic`` (commit 9ca4cd9): 208 µA at
-       ff/125 °C/5.0 V, the worst of the 18 points, against 238 µA that the
-       sizing code gives with the kit's documented coefficient. At tt/27 °C
-       the run gives 149.8 µA (2.5 V) and 150.6 µA (5.0 V) against the sizing
-       code's 147.9 µA at 3.3 V. The ``loop``
-       bench and the resistor-drift study are not written yet.
+       signoff/ldo_1v8.toml reg --schematic --samples 0`` (commit 4ea1b81):
+       212.4 µA at ff/125 °C/5.0 V, the worst of the 18 points, against
+       259.8 µA that the sizing code gives with the kit's documented
+       coefficient. That estimate is above the 246 µA of the plan's budget,
+       because the res_xhigh_po divider carries the resistor drift too, and
+       it stays below the 300 µA row. At tt/27 °C the run gives 149.7 µA
+       (2.5 V) and 150.5 µA (5.0 V) against the sizing code's 147.8 µA at
+       3.3 V. The ``loop`` bench and the resistor-drift study are not written
+       yet.
    * - 4
      - The Miller and input-pair faults patched only the sizing and the
        schematic. Signoff judges the netlist extracted from the GDS of the
@@ -133,12 +136,17 @@ Findings
      - ``.noise`` of the ``bgr`` and ``error_amp`` schematics, with the
        contribution of each device compared with the sizing terms. The pair
        fault run with ``signoff sim --schematic`` before layout.
-     - The sizing code sums every term. The ``reg`` run above gives
-       331.5 nV/√Hz at ff/−40 °C/5.0 V, the worst point, where the sizing code
-       predicts 331.2. The per-device ``.noise`` comparison of ``bgr`` and
-       ``error_amp`` and the pair-eighth run are not done yet; the sizing code
-       predicts 376 to 403 nV/√Hz for the pair at 1/8, below the 500 nV/√Hz
-       row.
+     - The sizing code sums every term. ``doc/noise_study.rst`` runs
+       ``.noise`` of ``bgr`` and ``error_amp`` at tt/27 °C (commit 4ea1b81).
+       Every sizing term lies within 0.94 to 1.02 of its devices' simulated
+       contribution, except R1 and R2 thermal noise (0.15), because ngspice
+       gives the res_xhigh_po body no noise. With that noise added as bench
+       generators the two agree within 1 %, and the tile's worst ``reg``
+       figure rises from 331.2 to 338.8 nV/√Hz, which is listed as a miss of
+       the bench. The pair-eighth copy
+       (``designs/ldo_1v8/studies/pair_eighth.sh`` at commit 22aac76) gives 354.8 to 415.8 nV/√Hz at the
+       18 points (worst ff/125 °C/5.0 V) against the sizing code's 403.2, below
+       the 500 nV/√Hz row, so the planted fault would pass and stays listed.
    * - 6
      - PSRR at 1 kHz (ss, 125 °C, 2.5 V, 20 mA) is 38.6 dB with a
        ground-referred second stage. The supply injection (gm + gds)·Zout
@@ -149,9 +157,9 @@ Findings
        budget includes the injection term.
      - ``reg`` psrr_1k_db at ss/125 °C/2.5 V/20 mA. The crossing study at ss
        with low passives.
-     - ``reg`` psrr_1k_db on the schematic in the same run: 46.2 dB at
-       ss/125 °C/2.5 V, the least of the 18 points. The crossing study is not
-       done yet.
+     - ``reg`` psrr_1k_db on the schematic in the same run (commit
+       4ea1b81): 46.2 dB at ss/125 °C/2.5 V, the least of the 18 points. The
+       crossing study is not done yet.
    * - 7
      - The agreement check compares PSRR in dB within 25 %. It passes a model
        whose transfer is off by a factor of 2 (50 against 44 dB, 12 %) or 4
@@ -218,16 +226,50 @@ up, numbered on from 9.
        1.872 V at every corner, is written into the ``tran`` bench's pending
        row and is not simulated yet.
    * - 12
-     - Newton from zero often settles the tile on a far root. The
-       res_xhigh_po body's voltage coefficient turns its resistance negative
-       above about 90 V across R5, and with an ideal 20 mA load VOUT can be
-       driven negative, so the operating point lands with FB near ±131 V and
-       the pass device fully on.
+     - Newton from zero often overflows or settles the tile on a far root.
+       The kit models the res_xhigh_po body as a behavioural resistance that
+       turns negative at large voltages (about 1.5 kV across RZ, about 50 V
+       across one 7.01 µm bandgap segment). Iterates that wander there end in
+       ``out of range for ^``, mostly in dynamic gmin stepping at 20 mA, or
+       finish clean with VOUT near 2.3 V or VREF near 0.70 V. Moving the
+       divider to res_high_po hid part of this and broke the specification's
+       device type, and 19 of 120 mismatch runs still overflowed.
      - high
-     - The divider is res_high_po, whose body is a plain resistor (and whose
-       temperature coefficient ngspice keeps). The bench load fades out below
-       0.3 V, and the bench sets nodesets on VOUT, FB, VREF and the mirror
-       gate with 1000 iterations. All 54 load, corner and supply points of a
-       sweep then reached the regulating solution, but 19 of 120 mismatch runs
-       of ``reg`` still end in an ngspice overflow, so ``vout_mc`` stays
-       pending.
+     - The divider is back on res_xhigh_po 5.73 (R4 L = 57.8 µm, R5
+       L = 27.195 µm), sized with the kit's head and body formula. The ``reg``
+       bench reaches each of its ten operating points by alterparam and reset
+       from nodesets on every node. The nodesets are lines in temperature
+       fitted to the tt solutions at −40, 27 and 125 °C, VIN-referred where a
+       node follows VIN, with the pass gate scaled by the load. With
+       ``gminsteps=0`` ngspice goes straight to source stepping, which never
+       visits the overflowing iterates of gmin stepping. Every point is then
+       checked against windows from the sizing code (VREF 1.1798 to 1.2635 V,
+       VOUT 1.7359 to 1.8591 V, FB within 10 mV of VREF, pass VSG 0.318 to
+       1.939 V, second-stage VSG 0.766 to 1.506 V), and ``regulating`` is 1
+       only if all ten are inside. The rows ``block_regulating`` (18 corner
+       points) and ``block_regulating_mc`` (120 samples) hold it at 1. At
+       commit 4ea1b81, ``signoff sim signoff/ldo_1v8.toml reg --schematic
+       --samples 0`` regulated at all 18 points with no void run, and the
+       mismatch run (tt, 2.5 V, 40 samples at −40, 27 and 125 °C) regulated in
+       all 120, with 3σ of 13.6, 14.1 and 15.5 mV and ``vout_mc`` from 1.7815
+       to 1.8186 V. ``tests/test_reg_wrong_roots.py`` runs three seeds that
+       had gone wrong before (27 °C sample 5, −40 °C samples 1 and 11) and
+       requires ``regulating`` = 1.
+   * - 13
+     - Start-up from a 1 µs VIN edge (0 to 5 V, every node discharged) drives
+       the pass gate from 0 V, so the pass array is fully on while the 1 µF
+       capacitor charges. On the schematic at tt, 27 °C and 0.1 mA the peak
+       VIN current is 392.5 mA at 1.02 µs, and it stays above 20 mA until
+       6.2 µs. At ff and −40 °C it peaks at 451.5 mA and stays above 20 mA
+       until 5.3 µs. The VIN charge up to 20 µs (1.818 µC at tt) agrees with
+       1 µF times VOUT at 20 µs (1.813 µC). The pass array's wires are drawn for 20 mA average
+       at 125 °C (worst ratio 0.9996, on the met3 buses). The kit gives only
+       average and RMS densities (met3 6.8 and 14.9 mA/µm at 90 °C) and no
+       peak rule, so the drawn RMS rating is about 44 mA and the peak is about
+       nine times that.
+     - high
+     - Listed in the ``tran`` bench's pending row until the design limits the
+       inrush, with a soft start on the reference or a current limit on the
+       pass gate. Run with ``designs/ldo_1v8/studies/inrush_all.sh`` at commit
+       22aac76, whose output is ``designs/ldo_1v8/studies/inrush.txt``. The ``tran`` bench is not
+       written yet, and it will print the peak VIN current during start-up.

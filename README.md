@@ -61,6 +61,26 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 
 The pass array's wires and cut arrays are sized for 20 mA from the kit's current limits at 90 °C, halved for 125 °C. Its worst ratio of current to limit is 0.9996, on the met3 buses.
 
+## The regulator at schematic level
+
+`designs/ldo_1v8/sizing.py` sizes the tile and writes `sizing.json`. The xschem schematics of `bgr`, `error_amp` and `ldo_1v8` in `designs/ldo_1v8/xschem/` carry those sizes, and the `reg` bench measures the locked rows at ten operating points. Each point is checked against windows from the sizing code before any figure is taken, and the bench prints `regulating` (1 or 0), which the rows `block_regulating` and `block_regulating_mc` hold at 1.
+
+The figures below are the worst of `signoff sim signoff/ldo_1v8.toml reg --schematic --samples 0` at all 18 corner points and, for `vout_mc`, of `signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --samples 40 --at temp=-40,27,125 --at vdd=2.5`, both at commit 4ea1b81. No run was void, and every point and sample regulated. The layout is not drawn yet, so sign-off still lists these rows.
+
+| Row | Limit | Worst on the schematic |
+|---|---|---|
+| `vout` | 1.728 to 1.872 V | 1.7957 V (ss, 125 °C, 5.0 V) |
+| `vout_mc` | 1.728 to 1.872 V, mean ± 3σ | 1.7815 to 1.8186 V (3σ 13.6 to 15.5 mV) |
+| `load_reg` | at most 0.5 % | 0.0201 % (ff, 125 °C, 5.0 V) |
+| `line_reg` (stretch) | at most 0.1 %/V | 0.0076 %/V (ff, −40 °C, 2.5 V) |
+| `iq` | at most 300 µA | 212.4 µA (ff, 125 °C, 5.0 V) |
+| `psrr_1k` | at least 40 dB | 46.2 dB (ss, 125 °C, 2.5 V) |
+| `psrr_100k` (stretch) | at least 30 dB | 45.5 dB (ff, 125 °C, 2.5 V) |
+| `noise_1k` | at most 500 nV/√Hz | 331.2 nV/√Hz (ff, −40 °C, 5.0 V) |
+| `noise_1k_stretch` (stretch) | at most 250 nV/√Hz | 331.2 nV/√Hz, missed at every point |
+
+One `reg` run at one corner point takes about 5 s of one core.
+
 ## CI
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
