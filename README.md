@@ -81,6 +81,16 @@ The figures below are the worst of `signoff sim signoff/ldo_1v8.toml reg --schem
 
 One `reg` run at one corner point takes about 5 s of one core.
 
+The block benches `bgr` and `error_amp` hold each block to rows of the project's own, each derived from the budgets of the plan, and prove their operating points in the same way (`biased`). The worst figures below come from `signoff sim signoff/ldo_1v8.toml bgr --schematic` at commit 22aac76 with the bench as committed in 31439d5, and from `signoff sim signoff/ldo_1v8.toml error_amp --schematic` on the bench committed in e1706d0, at all 18 corner points.
+
+| Row | Limit | Worst on the schematic |
+|---|---|---|
+| `block_vref` | 1.208 to 1.239 V | 1.2203 V (ss, 125 °C, 2.5 V) |
+| `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.51 mV (ss) |
+| `block_a1_pm` | at least 45° | 54.4° (ff, −40 °C, 2.5 V) |
+| `block_ea_gain` | at least 53.6 dB | 65.09 dB (ff, 125 °C, 5.0 V) |
+| `block_ea_zero` | at most 1513 Hz | 1373 Hz (ff, 27 °C, 5.0 V) |
+
 ## CI
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
