@@ -79,7 +79,7 @@ The figures below are the worst of `signoff sim signoff/ldo_1v8.toml reg --schem
 | `noise_1k` | at most 500 nV/√Hz | 331.2 nV/√Hz (ff, −40 °C, 5.0 V) |
 | `noise_1k_stretch` (stretch) | at most 250 nV/√Hz | 331.2 nV/√Hz, missed at every point |
 
-One `reg` run at one corner point takes about 5 s of one core.
+One `reg` run at one corner point takes about 2 s of one core (timed in the CI section below).
 
 The block benches `bgr` and `error_amp` hold each block to rows of the project's own, each derived from the budgets of the plan, and prove their operating points in the same way (`biased`). The worst figures below come from `signoff sim signoff/ldo_1v8.toml bgr --schematic` at commit 22aac76 with the bench as committed in 31439d5, and from `signoff sim signoff/ldo_1v8.toml error_amp --schematic` on the bench committed in e1706d0, at all 18 corner points.
 
@@ -95,13 +95,13 @@ The block benches `bgr` and `error_amp` hold each block to rows of the project's
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
 
-The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 3ec9c22 with an empty HOME. The `ldo_1v8` run simulates the `reg` bench on the schematic at 18 corner points and 120 mismatch samples, about 8 s of core time a run.
+The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit d4f730e with an empty HOME. The `ldo_1v8` run simulates the `reg` bench on the schematic at 18 corner points and 120 mismatch samples, and the `bgr` and `error_amp` benches at 18 points each (174 runs). One `reg` run at one point took 1.9 s of wall time on one core (`signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --at temp=27 --at vdd=2.5 -j 1`, timed at the same commit).
 
 | Group | Time |
 |---|---|
-| install | 9 s |
-| build | 2 s |
-| tests (660) | 4 s |
-| `signoff run signoff/medlane.toml` (36 bench runs) | 16 s |
-| `signoff run signoff/ldo_1v8.toml` (138 `reg` runs) | 548 s |
-| total | 579 s |
+| install | 8 s |
+| build | 3 s |
+| tests (866) | 26 s |
+| `signoff run signoff/medlane.toml` (36 bench runs) | 19 s |
+| `signoff run signoff/ldo_1v8.toml` (174 runs) | 78 s |
+| total | 134 s |
