@@ -1,9 +1,35 @@
 """Writes the GDS and netlist of every cell that signoff/medlane.toml lists."""
 
 import argparse
+import json
 import pathlib
 
 from medlane import blocks, devices
+from medlane.devices import FLAVOURS
+
+SIZING = pathlib.Path(__file__).resolve().parents[1] / "designs" / "ldo_1v8" / "sizing.json"
+PAIRS = {
+    "pair_a1": ("bgr", "MA1", "MA2"),
+    "pair_ea": ("error_amp", "MN1", "MN2"),
+    "pair_ea_load": ("error_amp", "MP1", "MP2"),
+}
+
+
+def sized_pair(name, sizing=SIZING):
+    """A pair cell drawn at the sizes of its two devices in the design's sizing."""
+    block, first, second = PAIRS[name]
+    devices = json.loads(pathlib.Path(sizing).read_text())["devices"][block]
+    sizes = [devices[first], devices[second]]
+    keys = ("model", "W", "L", "nf", "mult")
+    if any(key not in size for size in sizes for key in keys):
+        raise ValueError(f"{name}: {block} {first} and {second} need {', '.join(keys)} in {sizing}")
+    if [sizes[0][key] for key in keys] != [sizes[1][key] for key in keys]:
+        raise ValueError(f"{name}: {block} {first} and {second} differ in size, so they are no matched pair")
+    size = sizes[0]
+    kinds = [kind for kind, flavour in FLAVOURS.items() if flavour.device.endswith(f"__{size['model']}")]
+    if not kinds or size["nf"] != 1:
+        raise ValueError(f"{name}: {size['model']} with nf={size['nf']} is not a one-finger thick-oxide MOS")
+    return blocks.pair(kinds[0], size["W"], size["L"], size["mult"], name=name)
 
 
 def library():
@@ -17,6 +43,7 @@ def library():
         blocks.mirror("nfet", 4, 4, 4, name="mirror_n"),
         blocks.mirror("pfet", 4, 4, 4, name="mirror_p"),
         blocks.pass_array(),
+        *(sized_pair(name) for name in PAIRS),
     ]
 
 
