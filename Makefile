@@ -8,7 +8,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS := $(patsubst $(DESIGN)/xschem/%.sch,%,$(filter-out $(DESIGN)/xschem/tb_%.sch,$(wildcard $(DESIGN)/xschem/*.sch)))
 BENCHES := $(patsubst $(DESIGN)/xschem/tb_%.sch,%,$(wildcard $(DESIGN)/xschem/tb_*.sch))
 
-.PHONY: all layout sizing netlists test clean
+.PHONY: all layout sizing netlists check-centroid test clean
 
 all: sizing layout netlists
 
@@ -33,6 +33,9 @@ $(BUILD)/benches/%.spice: $(DESIGN)/xschem/tb_%.sch $(wildcard $(DESIGN)/xschem/
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+check-centroid:
+	$(PYTHON) -m medlane.checks.centroid --folder $(BUILD)/gds
 
 test:
 	$(PYTHON) -m pytest -q

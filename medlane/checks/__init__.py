@@ -1,0 +1,1 @@
+"""Medlane's own layout checks."""

@@ -1,0 +1,265 @@
+import pathlib
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from medlane import tech
+from medlane.blocks import mirror
+from medlane.checks import centroid, listed
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+import centroid_layouts as cases  # noqa: E402
+from centroid_layouts import Unit  # noqa: E402
+
+PAIR = listed.Group("case", (("D1", "G"), ("D2", "G")))
+SWAPPED = listed.Group("case", (("D2", "G"), ("D1", "G")))
+
+
+def verdict(tmp_path, units, group=PAIR, **options):
+    path = cases.write(tmp_path / "case.gds", units, **options)
+    (found,) = centroid.check(path, [group])
+    return found
+
+
+def line(found):
+    (text,) = found.lines()
+    return text
+
+
+# HAND-WORKED CASE
+# Gate boxes in nm, as (x1, y1, x2, y2), and their areas in um2:
+#   D1  A (0, 0, 1000, 2000) 2       B (6000, 0, 7000, 1000) 1
+#   D2  C (3000, 0, 4000, 1000) 1    D (9000, 0, 10000, 2000) 2
+# D1: x = (2 * 500 + 1 * 6500) / 3 = 2500, y = (2 * 1000 + 1 * 500) / 3 = 833.3, so 833 nm
+# D2: x = (1 * 3500 + 2 * 9500) / 3 = 7500, y = (1 * 500 + 2 * 1000) / 3 = 833.3, so 833 nm
+# Both sides hold 2 devices and 3 um2, so only x fails: 5000 nm apart.
+HAND = [
+    Unit(0, 0, "D1", w=2000, l=1000),
+    Unit(6000, 0, "D1", w=1000, l=1000),
+    Unit(3000, 0, "D2", w=1000, l=1000),
+    Unit(9000, 0, "D2", w=2000, l=1000),
+]
+
+
+def test_hand_worked_centroids(tmp_path):
+    found = verdict(tmp_path, HAND)
+    assert [(side.drain, side.devices, side.area, side.centroid) for side in found.sides] == [
+        ("D1", 2, 6_000_000, (2500, 833)),
+        ("D2", 2, 6_000_000, (7500, 833)),
+    ]
+    assert line(found) == "case D1/D2 FAIL: D1 at (2500, 833) nm, D2 at (7500, 833) nm, apart by 5000 nm in x (limit 5 nm)"
+
+
+def test_cross_quad_passes_and_prints_both_centroids(tmp_path):
+    # D1 gates centred on (250, 500) and (3250, 3500), D2 on (3250, 500) and (250, 3500)
+    found = verdict(tmp_path, cases.quad())
+    assert found.passed
+    assert line(found) == "case D1/D2 pass: D1 at (1750, 2000) nm, D2 at (1750, 2000) nm, 2 and 2 devices"
+
+
+def test_subcell_placement_moves_both_centroids(tmp_path):
+    found = verdict(tmp_path, cases.quad(), offset=(1000, 2000))
+    assert found.passed
+    assert [side.centroid for side in found.sides] == [(2750, 4000), (2750, 4000)]
+
+
+def test_pfet_quad(tmp_path):
+    found = verdict(tmp_path, cases.quad(kind="pfet"))
+    assert found.passed and [side.devices for side in found.sides] == [2, 2]
+
+
+# LIMIT
+# Moving one of two units by d moves its side's centroid by d / 2.
+@pytest.mark.parametrize("group", [PAIR, SWAPPED], ids=["D1_first", "D2_first"])
+@pytest.mark.parametrize("moved", [3, 1], ids=["D1_moved", "D2_moved"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("step, passes", [(10, True), (20, False)], ids=["on_limit", "one_step_past"])
+def test_limit_in_each_axis_and_order(tmp_path, group, moved, axis, step, passes):
+    units = cases.quad()
+    units[moved] = units[moved].moved(**{f"d{axis}": step})
+    found = verdict(tmp_path, units, group)
+    apart = [abs(found.sides[0].centroid[index] - found.sides[1].centroid[index]) for index in (0, 1)]
+    assert apart == ([step // 2, 0] if axis == "x" else [0, step // 2])
+    assert found.passed is passes
+    if not passes:
+        assert line(found).endswith(f"apart by 10 nm in {axis} (limit 5 nm)")
+
+
+def test_both_axes_named(tmp_path):
+    units = cases.quad()
+    units[0] = units[0].moved(dx=-40, dy=30)
+    assert line(verdict(tmp_path, units)).endswith("apart by 20 nm in x and 15 nm in y (limit 5 nm)")
+
+
+# RATIO
+def star(pitch=3000):
+    """One D1 unit with four D2 units about it, all at one centroid."""
+    return [Unit(pitch, pitch, "D1")] + [Unit(x, y, "D2") for x, y in
+                                         ((0, pitch), (2 * pitch, pitch), (pitch, 0), (pitch, 2 * pitch))]
+
+
+def test_ratio_one_to_four_passes(tmp_path):
+    group = listed.Group("case", PAIR.sides, ratio=(1, 4))
+    found = verdict(tmp_path, star(), group)
+    assert found.passed
+    assert [side.devices for side in found.sides] == [1, 4]
+
+
+def test_ratio_one_to_four_fails_as_a_pair(tmp_path):
+    lines = verdict(tmp_path, star()).lines()
+    assert lines == [
+        "case D1/D2 FAIL: D1 at (3250, 3500) nm, D2 at (3250, 3500) nm, 1 and 4 devices where the ratio is 1:1",
+        "case D1/D2 FAIL: D1 at (3250, 3500) nm, D2 at (3250, 3500) nm, gate areas 0.5 and 2 um2 where the ratio is 1:1",
+    ]
+
+
+# UNEQUAL SIDES
+@pytest.mark.parametrize("group, counts", [(PAIR, "3 and 2"), (SWAPPED, "2 and 3")], ids=["D1_first", "D2_first"])
+def test_unequal_unit_counts(tmp_path, group, counts):
+    units = cases.quad() + [Unit(6000, 0, "D1")]
+    found = verdict(tmp_path, units, group)
+    assert not found.passed
+    assert any(text.endswith(f", {counts} devices where the ratio is 1:1") for text in found.lines())
+
+
+@pytest.mark.parametrize("group, areas", [(PAIR, "2 and 1"), (SWAPPED, "1 and 2")], ids=["D1_first", "D2_first"])
+def test_unequal_gate_area(tmp_path, group, areas):
+    units = cases.quad()
+    units[0] = Unit(-250, 0, "D1", l=1000)
+    units[3] = Unit(2750, 3000, "D1", l=1000)
+    found = verdict(tmp_path, units, group)
+    assert [text.split(", ")[-1] for text in found.lines()] == [f"gate areas {areas} um2 where the ratio is 1:1"]
+
+
+# MISSING AND GARBLED INPUTS
+def test_missing_gds(tmp_path):
+    (found,) = centroid.check(tmp_path / "pair_a1.gds", [PAIR])
+    assert line(found) == f"case D1/D2 FAIL: {tmp_path / 'pair_a1.gds'} is missing"
+
+
+@pytest.mark.parametrize("keep", [0.5, 0.02])
+def test_truncated_gds(tmp_path, keep):
+    path = cases.write(tmp_path / "case.gds", cases.quad())
+    data = path.read_bytes()
+    path.write_bytes(data[:int(len(data) * keep)])
+    (found,) = centroid.check(path, [PAIR])
+    assert not found.passed
+    assert f"{path} cannot be read (Unexpected end-of-file" in line(found)
+
+
+def test_garbled_gds(tmp_path):
+    path = tmp_path / "case.gds"
+    path.write_bytes(b"not a stream file\n" * 8)
+    assert f"{path} cannot be read (Stream has unknown format" in line(centroid.check(path, [PAIR])[0])
+
+
+def test_missing_net_label(tmp_path):
+    found = verdict(tmp_path, cases.quad(), labels=["G", "S", "D1"])
+    assert line(found) == "case D1/D2 FAIL: no net is labelled D2"
+
+
+def test_missing_gate_label(tmp_path):
+    group = listed.Group("case", (("D1", "G1"), ("D2", "G1")))
+    assert line(verdict(tmp_path, cases.quad(), group)) == "case D1/D2 FAIL: no net is labelled G1"
+
+
+def test_side_without_a_device(tmp_path):
+    units = [unit if unit.drain == "D1" else Unit(unit.x, unit.y, "S") for unit in cases.quad()]
+    found = verdict(tmp_path, units, nets=["D2"])
+    assert line(found) == "case D1/D2 FAIL: D2 has no device with its gate on G"
+
+
+def test_one_label_on_two_nets(tmp_path):
+    layout = cases.draw(cases.quad(), name="case")
+    number, _ = tech.LAYERS["met2"]
+    layout.top_cell().shapes(layout.layer(number, tech.PIN_PURPOSE)).insert(db.Text("D2", db.Trans(0, 0)))
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+    assert line(centroid.check(path, [PAIR])[0]) == "case D1/D2 FAIL: D2 labels 2 separate nets"
+
+
+def test_gate_with_diffusion_on_one_side(tmp_path):
+    layout = cases.draw(cases.quad(), name="case")
+    for layer, box in (("diff", (20000, 0, 21000, 1000)), ("poly", (20500, -150, 21150, 1150)),
+                       ("nsdm", (19870, -130, 21130, 1130)), ("hvi", (19800, -200, 21200, 1200))):
+        number, datatype = tech.LAYERS[layer]
+        layout.top_cell().shapes(layout.layer(number, datatype)).insert(db.Box(*box))
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+    assert line(centroid.check(path, [PAIR])[0]) == (
+        f"case D1/D2 FAIL: {path} does not extract "
+        "(Expected two polygons on diff interacting with one gate shape (found 1) - gate shape ignored)")
+
+
+# GEOMETRY
+def test_moments_of_an_l_shape_and_a_holed_square():
+    # L: 30 x 10 at (15, 5) and 10 x 20 at (5, 20), so 500 at (11, 11)
+    shape = db.Polygon([db.Point(*point) for point in ((0, 0), (30, 0), (30, 10), (10, 10), (10, 30), (0, 30))])
+    assert centroid.moments(shape) == [1000, 6 * 500 * 11, 6 * 500 * 11]
+    # 40 x 40 at (20, 20) less 10 x 10 at (15, 15): 1500, moment 32000 - 1500 = 30500
+    square = db.Polygon(db.Box(0, 0, 40, 40))
+    square.insert_hole(db.Box(10, 10, 20, 20))
+    assert centroid.moments(square) == [3000, 6 * 30500, 6 * 30500]
+
+
+# DRAWN MIRRORS
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_drawn_mirror_keeps_every_finger(tmp_path, kind):
+    cell = mirror(kind, 1, 0.5, 2, 2, name="mirror")
+    cell.write(tmp_path)
+    group = listed.Group("mirror", listed.MIRROR, ratio=(1, 2))
+    (found,) = centroid.check(tmp_path / "gds" / "mirror.gds", [group])
+    assert found.passed, found.lines()
+    assert [side.devices for side in found.sides] == [2, 4]
+    assert found.sides[0].area == 2 * 2 * 1000 * 500
+
+
+# COMMAND LINE
+def command(*words):
+    return subprocess.run([sys.executable, "-m", "medlane.checks.centroid", *map(str, words)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_line_fails_on_a_moved_unit(tmp_path):
+    units = cases.quad()
+    units[3] = units[3].moved(dx=20)
+    path = cases.write(tmp_path / "moved.gds", units)
+    done = command("--gds", path, "--side", "D1", "G", "--side", "D2", "G")
+    assert done.returncode == 1
+    assert done.stdout.splitlines() == [
+        "moved D1/D2 FAIL: D1 at (1760, 2000) nm, D2 at (1750, 2000) nm, apart by 10 nm in x (limit 5 nm)",
+        "centroid check FAIL: 1 of 1 group",
+    ]
+
+
+def test_command_line_passes_a_good_pair(tmp_path):
+    path = cases.write(tmp_path / "quad.gds", cases.quad())
+    done = command("--gds", path, "--side", "D1", "G", "--side", "D2", "G")
+    assert done.returncode == 0
+    assert done.stdout.splitlines()[-1] == "centroid check pass: 1 group"
+
+
+def test_command_line_fails_on_every_missing_listed_cell(tmp_path):
+    done = command("--folder", tmp_path)
+    assert done.returncode == 1
+    cells = list(dict.fromkeys(group.cell for group in listed.LISTED))
+    assert done.stdout.splitlines() == [
+        *(f"{group.name} FAIL: {tmp_path / group.cell}.gds is missing" for group in listed.LISTED),
+        f"centroid check FAIL: {len(cells)} of {len(cells)} groups",
+    ]
+
+
+def test_command_line_rejects_an_unlisted_cell(tmp_path):
+    done = command("--folder", tmp_path, "nokit_pair")
+    assert done.returncode == 2
+    assert "not listed in medlane.checks.listed: nokit_pair" in done.stderr
+
+
+def test_listing_names_pairs_and_mirrors():
+    assert {group.cell: group.ratio for group in listed.LISTED} == {
+        "pair_a1": (1, 1), "pair_ea": (1, 1), "pair_ea_load": (1, 1), "mirror_n": (1, 4), "mirror_p": (1, 4),
+    }
