@@ -109,6 +109,14 @@ VSG_MARGIN = 0.25                  # pass and second-stage VSG windows beyond th
 FB_ERROR = 0.01                    # FB from VREF in regulation, at most, V
 POLE_MARGIN = 3.0                  # Rz C1 pole over the highest crossover, at least
 
+# PAIR OFFSETS
+MISMATCH_LINE = 15e-3              # mismatch line of the VOUT budget, 3 sigma at VOUT
+MISMATCH_TERMS = ("A1 pair MA1 MA2", "A1 load ML1 ML2", "bandgap copies", "R2/R1", "EA pair MN1 MN2",
+                  "EA load MP1 MP2", "divider R5/R4")
+PAIR_LOAD_GATE = 2.0               # load pair gates in the offset bench, so its sources sit near 3.3 V
+PAIR_VGS_MARGIN = 0.1              # offset bench VGS windows beyond their corners, V
+PAIR_CURRENT_WINDOW = 0.02         # each side within this fraction of half the tail
+
 # KIT
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -141,6 +149,24 @@ def thermal_voltage(temp):
 
 def on_grid(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def vth_matching(model, path=None):
+    """The kit's threshold matching constant of one device in V um: sigma(delvto) = constant/sqrt(W L mult)."""
+    path = path or PDK / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"{model}: cannot read the matching constants in {path}: {error.strerror}") from None
+    match = re.search(rf"^\+\s*sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*([-+0-9.eE]+)\s*(?:;|$)", text, re.M)
+    if not match:
+        raise SizingError(f"{model}: no sw_mm_vth0 matching constant in {path}")
+    return float(match[1])
+
+
+def pelgrom(constant, w, l, units):
+    """Sigma of the threshold difference of two sides of units devices each, W and L in um."""
+    return math.sqrt(2) * constant / math.sqrt(w * l * units)
 
 
 # KIT PASSIVES
@@ -857,6 +883,53 @@ class Design:
             "window_second_vsg_v": [round(min(seconds) - VSG_MARGIN, 4), round(max(seconds) + VSG_MARGIN, 4)],
         }
 
+    # PAIR OFFSETS
+    def _pairs(self):
+        return {"a1": ("A1 pair MA1 MA2", self.parts["MA1"], NFET, self.bgr["a1_tail"]),
+                "ea": ("EA pair MN1 MN2", self.links["MN1"], NFET, self.amp["tail"]),
+                "ea_load": ("EA load MP1 MP2", self.links["MP1"], PFET, self.amp["tail"])}
+
+    def offsets(self):
+        """Each pair's gain from its input offset to VOUT, its 3-sigma limit at the input and its Pelgrom sigma."""
+        found = self._measure(self._bias_points("tt", ROOM))
+        emitter = thermal_voltage(ROOM) / self.bgr["current"]
+        gains = {"a1": (self.r2 + emitter) / self.r1 * self.gain, "ea": self.gain,
+                 "ea_load": self.gain * found["ea_load"]["gm"] / found["ea_pair"]["gm"]}
+        share = MISMATCH_LINE / math.sqrt(len(MISMATCH_TERMS))
+        results = {}
+        for key, (label, row, model, _) in self._pairs().items():
+            constant = vth_matching(model)
+            results[key] = {"label": label, "model": model, "gain": gains[key], "share": share,
+                            "limit": share / gains[key], "constant": constant,
+                            "sigma": pelgrom(constant, row["W"], row["L"], row["mult"])}
+        return results
+
+    def pair_bench(self):
+        """Bias of each pair in the offset bench: a fixed tail, drains held at the gates, the nfet body on VSS and
+        the pfet well on the sources. The nfet source sits VCM - VGS above VSS, found by secant steps on VSB."""
+        vcm = {"a1": round(self._measure(self._bias_points("tt", ROOM))["stack_a"]["top"], 4),
+               "ea": round(self.vref, 4), "ea_load": PAIR_LOAD_GATE}
+        bench = {}
+        for key, (_, row, model, tail) in self._pairs().items():
+            tried = {condition: [] for condition in CONDITIONS}
+            vsb = dict.fromkeys(CONDITIONS, 0.0)
+            for _ in range(4 if model == NFET else 1):
+                found = self._measure({condition: mos_point(*condition, row, model, tail / 2, vsb=vsb[condition])
+                                       for condition in CONDITIONS})
+                for condition, point in found.items():
+                    tried[condition].append((vsb[condition], point["vgs"]))
+                    slope = 0.0
+                    if len(tried[condition]) > 1:
+                        (before, gate_before), (after, gate_after) = tried[condition][-2:]
+                        slope = (gate_after - gate_before) / (after - before) if after != before else 0.0
+                    last, gate = tried[condition][-1]
+                    vsb[condition] = max((vcm[key] - gate + slope * last) / (1 + slope), 0.0)
+            gates = [point["vgs"] for point in found.values()]
+            saturation = max(max(point["vdsat"], 4 * thermal_voltage(temp)) for (_, temp), point in found.items())
+            bench[key] = {"tail": tail, "vcm": vcm[key], "vds": round(saturation, 4),
+                          "vgs": [round(min(gates) - PAIR_VGS_MARGIN, 4), round(max(gates) + PAIR_VGS_MARGIN, 4)]}
+        return bench
+
     # SUMMARY
     def checks(self):
         both = list(self.corners.items()) + [((*condition, "silicon"), figures) for condition, figures in self.silicon.items()]
@@ -913,6 +986,14 @@ class Design:
             "iq_tt_a": sum(typical["iq"].values()), "iq_ff_125_silicon_a": sum(hot["iq"].values()),
         }
         values.update(self.windows())
+        values["offset_share_v"] = MISMATCH_LINE / math.sqrt(len(MISMATCH_TERMS))
+        for key, offset in self.offsets().items():
+            values.update({f"offset_gain_{key}": offset["gain"], f"offset_limit_{key}_mv": offset["limit"] * 1e3,
+                           f"offset_sigma_{key}_mv": offset["sigma"] * 1e3})
+        for key, bench in self.pair_bench().items():
+            values.update({f"pair_{key}_tail_a": bench["tail"], f"pair_{key}_vcm_v": bench["vcm"],
+                           f"window_pair_{key}_vgs_v": bench["vgs"], f"window_pair_{key}_vds_v": bench["vds"]})
+        values["window_pair_current"] = PAIR_CURRENT_WINDOW
         return {name: _tidy(value) for name, value in values.items()}
 
 
@@ -1052,6 +1133,28 @@ def report(design):
                     [(name, f"{has:.3f}", f"{needs:.3f}", f"{rooms[125][index][1]:.3f}", f"{rooms[125][index][2]:.3f}")
                      for index, (name, has, needs) in enumerate(rooms[-40])])
 
+    offsets = d.offsets()
+    rows = []
+    for key, offset in offsets.items():
+        row = d._pairs()[key][1]
+        rows.append((offset["label"], f"W={row['W']:g} L={row['L']:g} x{row['mult']}", f"{offset['gain']:.3f}",
+                     f"{offset['limit'] * 1e3:.3f}", f"{offset['sigma'] * 1e3:.3f}", f"{3 * offset['sigma'] * 1e3:.3f}",
+                     f"{3 * offset['sigma'] * offset['gain'] * 1e3:.2f}"))
+    lines += _table("PAIR OFFSETS, tt 27 C (mV)", ("pair", "each side", "gain to VOUT", "3 sigma limit", "Pelgrom sigma",
+                                                     "Pelgrom 3 sigma", "at VOUT"), rows)
+    together = math.sqrt(sum((3 * offset["sigma"] * offset["gain"]) ** 2 for offset in offsets.values()))
+    emitter = thermal_voltage(ROOM) / d.bgr["current"]
+    constants = {offset["model"]: offset["constant"] for offset in offsets.values()}
+    lines += [
+        f"The {MISMATCH_LINE * 1e3:g} mV mismatch line at VOUT is shared in power by {len(MISMATCH_TERMS)} terms "
+        f"({', '.join(MISMATCH_TERMS)}), {offsets['a1']['share'] * 1e3:.2f} mV each; a limit is that share over the gain.",
+        f"Gains: A1 (R2 + VT/I)/R1 (1 + R5/R4) with VT/I = {emitter / 1e3:.2f} kohm of Q3, EA pair 1 + R5/R4, "
+        f"EA load (1 + R5/R4) gm(MP1)/gm(MN1) = {d.gain:.4f} x {offsets['ea_load']['gain'] / d.gain:.4f}.",
+        f"Pelgrom: sigma = sqrt(2) A/sqrt(W L units), with the kit's sw_mm_vth0 A = "
+        f"{constants[NFET] * 1e3:g} mV um ({NFET}) and {constants[PFET] * 1e3:g} mV um ({PFET}).",
+        f"The three pairs together give {together * 1e3:.2f} mV at VOUT, "
+        f"{(together / MISMATCH_LINE) ** 2 * 100:.0f} % of the line's power."]
+
     lines += _table("CHECKS", ("check", "result", "figure"),
                     [(name, "pass" if ok else "FAIL", figure) for name, ok, figure in d.checks()])
     return "\n".join(lines) + "\n"
@@ -1073,8 +1176,8 @@ def main(argv=None):
     except SizingError as error:
         sys.exit(f"sizing: {error}")
     sys.stdout.write(report(design))
-    points.save()
     write(design)
+    points.save()
 
 
 if __name__ == "__main__":
