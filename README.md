@@ -41,13 +41,14 @@ and `signoff lock` compares the project's copies with the lock. `signoff/medlane
 | `medlane.tech` | GDS layers, rule values named after the kit's periphery rules, current limits |
 | `medlane.cell` | the cell: layout, ports, subcircuit, size checks |
 | `medlane.devices` | nfet_g5v0d10v5 and pfet_g5v0d10v5 rows with fingers and dummies, p+ and n+ taps, cut arrays, via stacks |
-| `medlane.blocks` | guard rings, current mirrors, the pass-device array |
+| `medlane.blocks` | guard rings, current mirrors, common-centroid pairs, the pass-device array |
+| `medlane.checks` | the centroid check of matched devices |
 
 Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size below a rule minimum, off the grid or of the wrong type raises `SizeError` with the parameter's name.
 
 ## Primitive cells
 
-`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` at commit 4c389e8.
+`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit 22055d5, which ended SIGNOFF PASS with the centroid_moved fault caught.
 
 | Cell | Contents | Row | Worst figure |
 |---|---|---|---|
@@ -58,8 +59,29 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 | `mirror_n` | nfet 1:4 mirror, 4/4 µm fingers, p+ ring | ratio 3.9 to 4.1 at 5 µA, OUT at VDD/2 | 4.053 (ff, 125 °C, 5.0 V) |
 | `mirror_p` | pfet 1:4 mirror, 4/4 µm fingers, n+ ring | ratio 3.9 to 4.1 at 5 µA, OUT at VDD/2 | 4.079 (ff, 125 °C, 5.0 V) |
 | `pass_array` | 120 pfet fingers of 10/0.5 µm in 4 rows, n+ and p+ rings, extracted with wire resistance | at least 20 mA with the gate at 0.3 V and 0.7 V of dropout | 39.96 mA (ss, 125 °C, 2.5 V) |
+| `pair_a1` | A1 pair MA1/MA2, nfet 8 + 8 units of 25/10 µm in two cross-quad rows, p+ ring | offset within ±1.538 mV, 3σ of 40 samples at tt, 27 °C | −0.775 to 0.703 mV |
+| `pair_ea` | error-amplifier pair MN1/MN2, nfet 8 + 8 units of 12.5/5 µm, p+ ring | offset within ±3.853 mV, as above | −1.645 to 1.773 mV |
+| `pair_ea_load` | error-amplifier load MP1/MP2, pfet 2 + 2 units of 4/5 µm, n+ ring | offset within ±10.709 mV, as above | −8.854 to 8.924 mV |
 
 The pass array's wires and cut arrays are sized for 20 mA from the kit's current limits at 90 °C, halved for 125 °C. Its worst ratio of current to limit is 0.9996, on the met3 buses.
+
+### Matched pairs
+
+`medlane.blocks.pair` places the units of both sides in rows in a cross-quad order (AABBBBAA over BBAAAABB), so both gate-area centroids fall on the array centre in x and y. A dummy ends every row, and the gates, drains and common source each leave on their own strap with mirrored wiring. The sizes come from `designs/ldo_1v8/sizing.json`. Ports are `G1 G2 D1 D2 S` and the ring's net (`VSS` for nfet, `VDD` for pfet). The cells measure 6496.7, 2041.2 and 494.9 µm².
+
+The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its tail current (10, 5 and 5 µA), loads both drains equally and drives G2 until the drain currents balance. Each limit is the pair's share of the VOUT budget's 15 mV mismatch line, split equally in power over seven terms and divided by the gain from the pair's input to VOUT, as `sizing.py` prints it. The measured σ agrees with the Pelgrom estimate from the kit's mismatch parameters, √2·A/√(W·L·units) with A = 8.2 mV·µm (nfet) and 12 mV·µm (pfet), within 0.95 to 1.10 on the extracted pairs (`designs/ldo_1v8/studies/pair_offset_check.txt`).
+
+| Pair | Gain to VOUT | Limit at the input (3σ) | Pelgrom σ | Extracted σ |
+|---|---|---|---|---|
+| `pair_a1` | 3.684 | 1.538 mV | 0.259 mV | 0.246 mV |
+| `pair_ea` | 1.471 | 3.853 mV | 0.519 mV | 0.570 mV |
+| `pair_ea_load` | 0.529 | 10.709 mV | 2.683 mV | 2.963 mV |
+
+### Centroid check
+
+`make check-centroid` runs `medlane.checks.centroid` on every cell listed in `medlane/checks/listed.py`. It extracts the thick-oxide MOS devices of the GDS with klayout.db's `LayoutToNetlist`, without combining fingers, groups them by drain and gate net, and fails when the two sides' gate-area centroids differ by more than 5 nm in x or y, or when their device counts or gate areas break the listed ratio (1:1 for the pairs, 1:4 for the mirrors). In the hand-worked case of `tests/test_centroid.py`, side D1 has gates of 2 µm² centred at (500, 1000) nm and 1 µm² at (6500, 500) nm, so its centroid is (2500, 833) nm, and side D2 mirrors it at (7500, 833) nm. The check prints exactly these figures and fails on the 5000 nm in x. On the built cells every group passes with both centroids equal to the nm (for example `pair_a1` at (51595, 29215) nm).
+
+The planted fault `centroid_moved` (`tests/faults/centroid_moved.patch`) moves the first unit of side A of every pair one device pitch along its row. `signoff run signoff/medlane.toml` applies it to a copy, rebuilds the GDS with `make layout` and requires `make check-centroid` to fail with `pair_a1 D1/D2 FAIL: D1 at (50309, 29215) nm, D2 at (51595, 29215) nm, apart by 1286 nm in x (limit 5 nm)`.
 
 ## The regulator at schematic level
 
