@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -8,6 +7,9 @@ import sys
 import tomllib
 
 import pytest
+
+import benchdeck
+from benchdeck import printed, top_level
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "bgr.spice"
@@ -17,13 +19,7 @@ SIZING = ROOT / "designs" / "ldo_1v8"
 
 ONCE = ("vref", "ib1_ua", "mirror_vsg", "a1_tail_v", "a1_ugf_hz", "a1_pm_deg", "biased",
         "cold_level", "room_level", "hot_level", "vref_spread_mv")
-KIT_MODELS = re.compile(r"/libs\.tech/|sky130\.lib\.spice")
-LINE = re.compile(r"\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-TROUBLE = re.compile(r"(?im)^\s*(error|fatal)\b|warning from checkvalid|can't evaluate|failed!|no such vector|"
-                     r"unknown subckt|simulation\(s\) aborted|timestep too small")
 WINDOW = re.compile(r"(\w+)_(low|high)=(\S+)")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 
 # HAND VALUES OF THE STAND-IN
 # T(f) = 1000/((1 + jf/1 kHz)(1 + jf/fp)). |T| = 1 where u = f^2 solves
@@ -49,46 +45,18 @@ def deck():
 def on_standin(text, params=(), standin=True, temp=27):
     """The deck as signoff runs it: no title, no kit models and no copy of the cell, with its temperature and
     parameters."""
-    body, depth = [], 0
-    for line in text.splitlines()[1:]:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt":
-            depth += 1
-        elif first == ".ends":
-            depth -= 1
-        elif depth == 0 and first != ".end":
-            if first in (".lib", ".include", ".inc"):
-                assert KIT_MODELS.search(line), f"the deck loads a file of its own: {line}"
-                continue
-            body.append(line)
     head = [f".include {STANDIN}"] * standin + [f".temp {temp}"]
     tail = [f".param {name}={value}" for name, value in params]
-    return "\n".join(["* bgr bench on the stand-in", *head, *body, *tail, ".end"]) + "\n"
+    return "\n".join(["* bgr bench on the stand-in", *head, *top_level(text), *tail, ".end"]) + "\n"
 
 
 def run(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "bgr.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "bgr.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=60)
-    (folder / "bgr.log").write_text(done.stdout + done.stderr)
-    return done.returncode, done.stdout + done.stderr
+    return benchdeck.run(folder, "bgr", text, timeout=60)
 
 
 def figures(log, optional=()):
     """{name: [values]} of every figure; a garbled, missing or doubled one, or an ngspice complaint, is an error."""
-    if trouble := [line.strip() for line in log.splitlines() if TROUBLE.search(line)]:
-        raise ValueError(f"ngspice reported: {trouble[:3]}")
-    found = {}
-    for line in log.splitlines():
-        match = LINE.fullmatch(line)
-        if not match or match[1].lower() not in (*ONCE, "op_temp", "crossing_phase"):
-            continue
-        if not NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
-            raise ValueError(f"garbled figure: {line.strip()}")
-        found.setdefault(match[1].lower(), []).append(float(match[2]))
+    found = printed(log, (*ONCE, "op_temp", "crossing_phase"))
     if missing := [name for name in ONCE if name not in found and name not in optional]:
         raise ValueError(f"missing figures: {missing}")
     if doubled := [name for name in ONCE if len(found.get(name, [])) > 1]:

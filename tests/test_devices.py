@@ -1,5 +1,4 @@
 import itertools
-import re
 
 import klayout.db as db
 import pytest

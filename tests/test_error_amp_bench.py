@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -8,6 +7,9 @@ import sys
 import tomllib
 
 import pytest
+
+import benchdeck
+from benchdeck import VALUE, once_each, printed, top_level
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "error_amp.spice"
@@ -17,12 +19,6 @@ CONFIG = ROOT / "signoff" / "ldo_1v8.toml"
 DESIGN = ROOT / "designs" / "ldo_1v8"
 
 ONCE = ("gain_db", "zero_hz", "biased")
-KIT_MODELS = re.compile(r"/libs\.tech/|sky130\.lib\.spice")
-VALUE = re.compile(r"\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|warning from checkvalid|can't evaluate|failed!|no such vector|"
-                        r"unknown subckt|simulation\(s\) aborted|timestep too small")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 # HAND VALUES OF THE STAND-IN
@@ -59,51 +55,18 @@ def deck():
 def on_standin(text, params=(), standin=True, temp=27):
     """The deck as signoff runs it: no title, no kit models and no copy of the cell, with its temperature and
     parameters."""
-    body, depth = [], 0
-    for line in text.splitlines()[1:]:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt":
-            depth += 1
-        elif first == ".ends":
-            depth -= 1
-        elif depth == 0 and first != ".end":
-            if first in (".lib", ".include", ".inc"):
-                assert KIT_MODELS.search(line), f"the deck loads a file of its own: {line}"
-                continue
-            body.append(line)
     head = [f".include {STANDIN}"] * standin + [f".temp {temp}", ".param vdd=2.5"]
     tail = [f".param {name}={value}" for name, value in params]
-    return "\n".join(["* error_amp bench on the stand-in", *head, *body, *tail, ".end"]) + "\n"
+    return "\n".join(["* error_amp bench on the stand-in", *head, *top_level(text), *tail, ".end"]) + "\n"
 
 
 def run(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "error_amp.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "error_amp.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=60)
-    (folder / "error_amp.log").write_text(done.stdout + done.stderr)
-    return done.returncode, done.stdout + done.stderr
+    return benchdeck.run(folder, "error_amp", text, timeout=60)
 
 
 def figures(log):
     """The bench's figures as {name: value}; anything garbled, missing or doubled is an error."""
-    if errors := [line.strip() for line in log.splitlines() if LOG_ERRORS.search(line)]:
-        raise ValueError(f"ngspice reported: {errors[:3]}")
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.fullmatch(line)
-        if not match or match[1].lower() not in ONCE:
-            continue
-        if not NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
-            raise ValueError(f"garbled figure: {line.strip()}")
-        found.setdefault(match[1].lower(), []).append(float(match[2]))
-    if missing := [name for name in ONCE if name not in found]:
-        raise ValueError(f"missing figures: {missing}")
-    if doubled := [name for name in ONCE if len(found[name]) != 1]:
-        raise ValueError(f"printed more than once: {doubled}")
-    return {name: values[0] for name, values in found.items()}
+    return once_each(printed(log, ONCE), ONCE)
 
 
 def biased(log):

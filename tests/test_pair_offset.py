@@ -1,13 +1,14 @@
 import json
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
 import pytest
+
+import benchdeck
+from benchdeck import once_each, printed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pair_offset.sp"
@@ -21,11 +22,6 @@ import sizing  # noqa: E402
 PAIRS = ("a1", "ea", "ea_load")
 CELLS = {"a1": "pair_a1", "ea": "pair_ea", "ea_load": "pair_ea_load"}
 NAMES = [f"biased_{pair}" for pair in PAIRS] + [f"offset_{pair}_mv" for pair in PAIRS]
-VALUE = re.compile(r"\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|warning from checkvalid|can't evaluate|failed!|no such vector|"
-                        r"unknown subckt|simulation\(s\) aborted|timestep too small")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 
 # HAND VALUES OF THE STAND-IN
 # Each side carries k (VGS - vt)^2 with a 0.3 V overdrive at half the tail, so gm = 2 I/0.3. The bench loop
@@ -51,32 +47,12 @@ def on_standin(params=(), standin=True):
 
 
 def run(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "pair_offset.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "pair_offset.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    (folder / "pair_offset.log").write_text(done.stdout + done.stderr)
-    return done.returncode, done.stdout + done.stderr
+    return benchdeck.run(folder, "pair_offset", text, timeout=120)
 
 
 def figures(log):
     """Every figure the bench prints, once each; anything garbled, missing or doubled is an error."""
-    if errors := [line.strip() for line in log.splitlines() if LOG_ERRORS.search(line)]:
-        raise ValueError(f"ngspice reported: {errors[:3]}")
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.fullmatch(line)
-        if not match or match[1].lower() not in NAMES:
-            continue
-        if not NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
-            raise ValueError(f"garbled figure: {line.strip()}")
-        found.setdefault(match[1].lower(), []).append(float(match[2]))
-    if missing := [name for name in NAMES if name not in found]:
-        raise ValueError(f"missing figures: {missing}")
-    if doubled := [name for name in NAMES if len(found[name]) != 1]:
-        raise ValueError(f"printed more than once: {doubled}")
-    return {name: values[0] for name, values in found.items()}
+    return once_each(printed(log, NAMES), NAMES)
 
 
 def bench_run(tmp_path, params=()):

@@ -1,12 +1,14 @@
 import json
 import math
-import os
 import pathlib
 import re
 import subprocess
 import tomllib
 
 import pytest
+
+import benchdeck
+from benchdeck import printed, top_level
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "reg.spice"
@@ -16,12 +18,6 @@ SIZING = ROOT / "designs" / "ldo_1v8" / "sizing.json"
 
 SINGLE = ("regulating", "load_reg_pct", "iq_ua", "line_reg_pct_per_v", "psrr_1k_db", "psrr_100k_db", "noise_1k_nv")
 LOADS = 5
-KIT_MODELS = re.compile(r"/libs\.tech/|sky130\.lib\.spice")
-VALUE = re.compile(r"\s*(?:[a-z]+\d+\.)?([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")   # print adds op3. to another plot's vector
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-LOG_ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|warning from checkvalid|can't evaluate|failed!|no such vector|"
-                        r"unknown subckt|simulation\(s\) aborted|timestep too small")
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10\n"
 
 # HAND VALUES OF THE STAND-IN
 # VOUT = 1.8 + 0.4m*(1 + x/20)*(VIN - 2.5) - 0.5*I, with x the load in mA
@@ -67,47 +63,19 @@ def deck():
 
 def on_standin(text, params=(), standin=True, mismatch=False, temp=27):
     """The deck as signoff runs it: no title, no kit models and no copy of the tile, with parameters after it."""
-    body, depth = [], 0
-    for line in text.splitlines()[1:]:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if first == ".subckt":
-            depth += 1
-        elif first == ".ends":
-            depth -= 1
-        elif depth == 0 and first != ".end":
-            if first in (".lib", ".include", ".inc"):
-                assert KIT_MODELS.search(line), f"the deck loads a file of its own: {line}"
-                continue
-            body.append(line)
     switch = f".param MC_MM_SWITCH={int(mismatch)}"
     head = [switch, f".temp {temp}", *[f".include {STANDIN}"] * standin]
     tail = [f".param {name}={value}" for name, value in params] + [switch]
-    return "\n".join(["* reg bench on the stand-in", *head, *body, *tail, ".end"]) + "\n"
+    return "\n".join(["* reg bench on the stand-in", *head, *top_level(text), *tail, ".end"]) + "\n"
 
 
 def run(folder, text):
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "reg.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "reg.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                          timeout=120)
-    (folder / "reg.log").write_text(done.stdout + done.stderr)
-    return done.returncode, done.stdout + done.stderr
+    return benchdeck.run(folder, "reg", text)
 
 
 def figures(log, loads=LOADS):
     """Every figure the bench prints, as {name: [values]}; anything garbled, missing or doubled is an error."""
-    if errors := [line.strip() for line in log.splitlines() if LOG_ERRORS.search(line)]:
-        raise ValueError(f"ngspice reported: {errors[:3]}")
-    found = {}
-    for line in log.splitlines():
-        match = VALUE.fullmatch(line)
-        if not match or match[1].lower() not in ("vout", *SINGLE):
-            continue
-        if not NUMBER.fullmatch(match[2]) or not math.isfinite(float(match[2])):
-            raise ValueError(f"garbled figure: {line.strip()}")
-        found.setdefault(match[1].lower(), []).append(float(match[2]))
+    found = printed(log, ("vout", *SINGLE))
     if missing := [name for name in ("vout", *SINGLE) if name not in found]:
         raise ValueError(f"missing figures: {missing}")
     if len(found["vout"]) != loads:
