@@ -269,3 +269,12 @@ def tap(kind, width, height, net, name=None, kit="sky130"):
     cell.box("hvi", -cover, -cover, width_nm + cover, height_nm + cover)
     cell.add_port(net, "met1", metal)
     return cell
+
+
+# BIPOLAR
+# medlane.bipolar draws with the helpers above, so its generators are looked up on first use to avoid an import cycle
+def __getattr__(name):
+    if name in ("pnp", "pnp_dummy"):
+        from medlane import bipolar
+        return getattr(bipolar, name)
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")

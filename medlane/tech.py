@@ -28,6 +28,7 @@ LAYERS = {
     "hvi": (75, 20),
     "hvntm": (125, 20),
     "capm": (89, 44),
+    "pnpid": (82, 44),
     "boundary": (235, 4),
 }
 
@@ -46,6 +47,8 @@ RULES = {
     "difftap.1": 150,
     "difftap.2": 420,          # channel width
     "difftap.3": 270,
+    "difftap.10": 180,         # n-well enclosure of n+ tap
+    "difftap.11": 130,         # p+ tap to n-well
     "hvdifftap.14": 290,       # diff width inside HVI
     "hvdifftap.15a": 300,      # HV diff to HV diff
     "hvdifftap.15b": 370,      # n+ diff to non-abutting p+ tap inside HVI
