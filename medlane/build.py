@@ -4,7 +4,7 @@ import argparse
 import json
 import pathlib
 
-from medlane import blocks, devices
+from medlane import bipolar, blocks, devices
 from medlane.devices import FLAVOURS
 
 SIZING = pathlib.Path(__file__).resolve().parents[1] / "designs" / "ldo_1v8" / "sizing.json"
@@ -12,6 +12,12 @@ PAIRS = {
     "pair_a1": ("bgr", "MA1", "MA2"),
     "pair_ea": ("error_amp", "MN1", "MN2"),
     "pair_ea_load": ("error_amp", "MP1", "MP2"),
+}
+# The upper level's unit and group sit on different bases (E4 and E5), so its array splits them.
+PNPS = {
+    "pnp_level_upper": ("bgr", "Q1", "Q2", "split"),
+    "pnp_level_lower": ("bgr", "Q4", "Q5", "shared"),
+    "pnp_unit": ("bgr", "Q3", None, "shared"),
 }
 
 
@@ -32,6 +38,23 @@ def sized_pair(name, sizing=SIZING):
     return blocks.pair(kinds[0], size["W"], size["L"], size["mult"], name=name)
 
 
+def sized_pnp(name, sizing=SIZING):
+    """A PNP array cell with the unit and group of its devices in the design's sizing."""
+    block, first, second, bases = PNPS[name]
+    devices = json.loads(pathlib.Path(sizing).read_text())["devices"][block]
+    sizes = [devices[first]] + ([devices[second]] if second else [])
+    if any(key not in size for size in sizes for key in ("model", "m")):
+        raise ValueError(f"{name}: {block} {first} and {second} need model and m in {sizing}")
+    models = {size["model"] for size in sizes}
+    emitters = [size for size, model in bipolar.MODELS.items() if model.endswith(f"__{sizes[0]['model']}")]
+    if len(models) != 1 or not emitters:
+        raise ValueError(f"{name}: {', '.join(sorted(models))} is not one modelled pnp unit")
+    if sizes[0]["m"] != 1:
+        raise ValueError(f"{name}: {block} {first} has m={sizes[0]['m']}, not the single unit")
+    ratio = sizes[1]["m"] if second else 0
+    return blocks.pnp_array(ratio, name=name, bases=bases, emitter=emitters[0] / 1000)
+
+
 def library():
     """The sign-off cells, each drawn from its sizes here."""
     return [
@@ -44,6 +67,7 @@ def library():
         blocks.mirror("pfet", 4, 4, 4, name="mirror_p"),
         blocks.pass_array(),
         *(sized_pair(name) for name in PAIRS),
+        *(sized_pnp(name) for name in PNPS),
     ]
 
 
