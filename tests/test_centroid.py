@@ -1,3 +1,4 @@
+import dataclasses
 import pathlib
 import subprocess
 import sys
@@ -6,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from medlane import tech
-from medlane.blocks import mirror
+from medlane.blocks import mirror, pnp_array
 from medlane.checks import centroid, listed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -47,7 +48,7 @@ HAND = [
 
 def test_hand_worked_centroids(tmp_path):
     found = verdict(tmp_path, HAND)
-    assert [(side.drain, side.devices, side.area, side.centroid) for side in found.sides] == [
+    assert [(side.net, side.devices, side.area, side.centroid) for side in found.sides] == [
         ("D1", 2, 6_000_000, (2500, 833)),
         ("D2", 2, 6_000_000, (7500, 833)),
     ]
@@ -218,6 +219,17 @@ def test_drawn_mirror_keeps_every_finger(tmp_path, kind):
     assert found.sides[0].area == 2 * 2 * 1000 * 500
 
 
+# DRAWN PNP ARRAYS
+@pytest.mark.parametrize("bases, sides", [("shared", listed.LEVEL_LOWER), ("split", listed.LEVEL_UPPER)])
+def test_drawn_pnp_array_keeps_every_emitter(tmp_path, bases, sides):
+    pnp_array(8, name="level", bases=bases).write(tmp_path)
+    group = listed.Group("level", sides, ratio=(1, 8), kind="pnp")
+    (found,) = centroid.check(tmp_path / "gds" / "level.gds", [group])
+    assert found.passed, found.lines()
+    assert [side.devices for side in found.sides] == [1, 8]
+    assert found.sides[0].area == 2 * 3400 * 3400
+
+
 # COMMAND LINE
 def command(*words):
     return subprocess.run([sys.executable, "-m", "medlane.checks.centroid", *map(str, words)], cwd=ROOT,
@@ -259,7 +271,124 @@ def test_command_line_rejects_an_unlisted_cell(tmp_path):
     assert "not listed in medlane.checks.listed: nokit_pair" in done.stderr
 
 
-def test_listing_names_pairs_and_mirrors():
-    assert {group.cell: group.ratio for group in listed.LISTED} == {
-        "pair_a1": (1, 1), "pair_ea": (1, 1), "pair_ea_load": (1, 1), "mirror_n": (1, 4), "mirror_p": (1, 4),
+def test_listing_names_pairs_mirrors_and_pnp_levels():
+    assert {group.cell: (group.ratio, group.kind) for group in listed.LISTED} == {
+        "pair_a1": ((1, 1), "mos"), "pair_ea": ((1, 1), "mos"), "pair_ea_load": ((1, 1), "mos"),
+        "mirror_n": ((1, 4), "mos"), "mirror_p": ((1, 4), "mos"),
+        "pnp_level_upper": ((1, 48), "pnp"), "pnp_level_lower": ((1, 48), "pnp"),
     }
+    sides = {group.cell: group.sides for group in listed.LISTED}
+    assert sides["pnp_level_upper"] == (("E1", "B1"), ("EM", "BM"))
+    assert sides["pnp_level_lower"] == (("E1", "B"), ("EM", "B"))
+
+
+# PNP ARRAYS
+# Each test unit has a 1 x 1 um emitter in its own n-well; the 3 x 3 ring has its unit's emitter centred on
+# (5500, 5500) nm and eight group emitters about it.
+LEVEL = listed.Group("case", (("E1", "B"), ("EM", "B")), ratio=(1, 8), kind="pnp")
+LEVEL_SWAPPED = listed.Group("case", (("EM", "B"), ("E1", "B")), ratio=(8, 1), kind="pnp")
+
+
+def test_pnp_ring_passes(tmp_path):
+    found = verdict(tmp_path, cases.ring(), LEVEL)
+    assert found.passed
+    assert [(side.net, side.devices, side.area, side.centroid) for side in found.sides] == [
+        ("E1", 1, 2_000_000, (5500, 5500)),
+        ("EM", 8, 16_000_000, (5500, 5500)),
+    ]
+    assert line(found) == "case E1/EM pass: E1 at (5500, 5500) nm, EM at (5500, 5500) nm, 1 and 8 devices"
+
+
+def test_pnp_dummies_are_left_out(tmp_path):
+    # emitter and base tied to the collector, as the arrays' dummies are
+    dummies = [cases.Pnp(x, 16000, "C", base="C") for x in (0, 5000, 10000)]
+    found = verdict(tmp_path, cases.ring() + dummies, LEVEL)
+    assert found.passed and [side.devices for side in found.sides] == [1, 8]
+
+
+# Emitters in um2 and centres in nm:
+#   E1  (0, 0, 1000, 1000) 1 at (500, 500)
+#   EM  (6000, 0, 8000, 1000) 2 at (7000, 500) and (12000, 0, 13000, 1000) 1 at (12500, 500)
+# EM: x = (2 * 7000 + 12500) / 3 = 8833.3, so 8833 nm; 1 and 2 devices for 1 and 3 um2.
+def test_pnp_hand_worked_centroids(tmp_path):
+    units = [cases.Pnp(0, 0, "E1"), cases.Pnp(6000, 0, "EM", width=2000), cases.Pnp(12000, 0, "EM")]
+    group = listed.Group("case", LEVEL.sides, ratio=(1, 3), kind="pnp")
+    found = verdict(tmp_path, units, group)
+    assert [(side.devices, side.area, side.centroid) for side in found.sides] == [
+        (1, 2_000_000, (500, 500)), (2, 6_000_000, (8833, 500)),
+    ]
+    assert found.lines() == [
+        "case E1/EM FAIL: E1 at (500, 500) nm, EM at (8833, 500) nm, 1 and 2 devices where the ratio is 1:3",
+        "case E1/EM FAIL: E1 at (500, 500) nm, EM at (8833, 500) nm, apart by 8333 nm in x (limit 5 nm)",
+    ]
+
+
+# Moving the unit by d moves its centroid by d; moving one of the eight group units by d moves theirs by d / 8.
+@pytest.mark.parametrize("group", [LEVEL, LEVEL_SWAPPED], ids=["E1_first", "EM_first"])
+@pytest.mark.parametrize("moved, scale", [(0, 1), (1, 8), (8, 8)], ids=["unit", "group_corner", "group_top"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("steps, passes", [(1, True), (2, False)], ids=["on_limit", "one_step_past"])
+def test_pnp_limit_in_each_axis_and_order(tmp_path, group, moved, scale, axis, steps, passes):
+    units = cases.ring()
+    units[moved] = units[moved].moved(**{f"d{axis}": 5 * steps * scale})
+    found = verdict(tmp_path, units, group)
+    apart = [abs(found.sides[0].centroid[index] - found.sides[1].centroid[index]) for index in (0, 1)]
+    assert apart == ([5 * steps, 0] if axis == "x" else [0, 5 * steps])
+    assert found.passed is passes
+    if not passes:
+        assert line(found).endswith(f"apart by 10 nm in {axis} (limit 5 nm)")
+
+
+@pytest.mark.parametrize("group, counts, ratio", [(LEVEL, "1 and 7", "1:8"), (LEVEL_SWAPPED, "7 and 1", "8:1")],
+                         ids=["E1_first", "EM_first"])
+def test_pnp_unequal_counts(tmp_path, group, counts, ratio):
+    units = [unit for index, unit in enumerate(cases.ring()) if index != 4]
+    found = verdict(tmp_path, units, group)
+    assert not found.passed
+    assert any(text.endswith(f", {counts} devices where the ratio is {ratio}") for text in found.lines())
+
+
+@pytest.mark.parametrize("group, areas, ratio", [(LEVEL, "1.2 and 8", "1:8"), (LEVEL_SWAPPED, "8 and 1.2", "8:1")],
+                         ids=["E1_first", "EM_first"])
+def test_pnp_unequal_emitter_areas(tmp_path, group, areas, ratio):
+    units = cases.ring()
+    units[0] = cases.Pnp(4900, 5000, "E1", width=1200)
+    found = verdict(tmp_path, units, group)
+    assert [text.split(", ")[-1] for text in found.lines()] == [f"emitter areas {areas} um2 where the ratio is {ratio}"]
+
+
+def test_pnp_side_without_a_device(tmp_path):
+    units = [unit if unit.emitter == "E1" else dataclasses.replace(unit, emitter="C") for unit in cases.ring()]
+    found = verdict(tmp_path, units, LEVEL, nets=["EM"])
+    assert line(found) == "case E1/EM FAIL: EM has no device with its base on B"
+
+
+def test_pnp_missing_base_label(tmp_path):
+    group = listed.Group("case", (("E1", "B1"), ("EM", "BM")), ratio=(1, 8), kind="pnp")
+    assert line(verdict(tmp_path, cases.ring(), group)) == "case E1/EM FAIL: no net is labelled B1"
+
+
+def test_pnp_group_does_not_take_mos_devices(tmp_path):
+    found = verdict(tmp_path, cases.quad(), listed.Group("case", (("D1", "G"), ("D2", "G")), kind="pnp"))
+    assert line(found) == "case D1/D2 FAIL: D1 has no device with its base on G"
+
+
+def test_mos_group_does_not_take_pnp_devices(tmp_path):
+    found = verdict(tmp_path, cases.ring(), listed.Group("case", LEVEL.sides, ratio=(1, 8)))
+    assert line(found) == "case E1/EM FAIL: E1 has no device with its gate on B"
+
+
+def test_pnp_command_line(tmp_path):
+    path = cases.write(tmp_path / "ring.gds", cases.ring())
+    done = command("--gds", path, "--kind", "pnp", "--side", "E1", "B", "--side", "EM", "B", "--ratio", 1, 8)
+    assert done.returncode == 0
+    assert done.stdout.splitlines() == [
+        "ring E1/EM pass: E1 at (5500, 5500) nm, EM at (5500, 5500) nm, 1 and 8 devices",
+        "centroid check pass: 1 group",
+    ]
+    moved = cases.ring()
+    moved[0] = moved[0].moved(dy=-10)
+    path = cases.write(tmp_path / "moved.gds", moved)
+    done = command("--gds", path, "--kind", "pnp", "--side", "E1", "B", "--side", "EM", "B", "--ratio", 1, 8)
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[0].endswith("apart by 10 nm in y (limit 5 nm)")

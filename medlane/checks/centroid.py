@@ -1,4 +1,5 @@
-"""Gate-area centroids of matched MOS devices, extracted from the GDS, held to one grid step."""
+"""Gate-area centroids of matched MOS devices and emitter-area centroids of matched PNP devices, extracted from
+the GDS, held to one grid step."""
 
 import argparse
 import dataclasses
@@ -9,12 +10,27 @@ import sys
 import klayout.db as db
 
 from medlane import tech as techfile
-from medlane.checks.listed import LISTED, Group
+from medlane.checks.listed import KINDS, LISTED, Group
 
 LIMIT_NM = techfile.RULES["x.1b"]
 METALS = ("li", "met1", "met2", "met3")
 CHAIN = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 TEXT_PURPOSES = (techfile.PIN_PURPOSE, techfile.LABEL_PURPOSE)
+PNP = "pnp_05v5"
+
+
+@dataclasses.dataclass(frozen=True)
+class Terminals:
+    control: str             # terminal on the side's second net
+    channel: str             # terminals of which one is on the side's first net
+    area: str                # terminal whose shapes give the area and centroid
+    words: tuple             # control terminal and area, as the report names them
+
+
+TERMINALS = {
+    "mos": Terminals("G", "SD", "G", ("gate", "gate areas")),
+    "pnp": Terminals("B", "E", "E", ("base", "emitter areas")),
+}
 
 
 class CentroidError(Exception):
@@ -23,10 +39,10 @@ class CentroidError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Side:
-    drain: str
-    gate: str
+    net: str                 # drain or emitter net
+    control: str             # gate or base net
     devices: int
-    area: int                # twice the summed gate area, in square database units
+    area: int                # twice the summed gate or emitter area, in square database units
     centroid: tuple          # x, y in whole database units
 
 
@@ -46,7 +62,7 @@ class Verdict:
         return str(scaled.numerator) if scaled.denominator == 1 else f"{float(scaled):.1f}"
 
     def where(self):
-        return ", ".join(f"{side.drain} at ({self.nm(side.centroid[0])}, {self.nm(side.centroid[1])}) nm"
+        return ", ".join(f"{side.net} at ({self.nm(side.centroid[0])}, {self.nm(side.centroid[1])}) nm"
                          for side in self.sides)
 
     def lines(self):
@@ -91,7 +107,7 @@ def extract(path, tech=None):
         number, datatype = tech.layers[name]
         return l2n.make_layer(layout.layer(number, datatype if purpose is None else purpose), name)
 
-    layers = {name: drawn(name) for name in ("diff", "tap", "poly", "nwell", "hvi", "nsdm", "psdm", *CHAIN)}
+    layers = {name: drawn(name) for name in ("diff", "tap", "poly", "nwell", "hvi", "nsdm", "psdm", "pnpid", *CHAIN)}
     diff, poly, nwell, hvi = (layers[name] for name in ("diff", "poly", "nwell", "hvi"))
     nsdm, psdm, tap = layers["nsdm"], layers["psdm"], layers["tap"]
 
@@ -112,14 +128,22 @@ def extract(path, tech=None):
     l2n.extract_devices(nfet, {"SD": nsd, "G": ngate, "P": poly, "W": substrate})
     l2n.extract_devices(pfet, {"SD": psd, "G": pgate, "P": poly, "W": nwell})
 
+    # The pnp_05v5 collector is the substrate, so the empty collector layer puts its terminal on the global net.
+    base = nwell & layers["pnpid"]
+    emitter = (diff & psdm & base) - poly
+    l2n.register(base, "pnp_base")
+    l2n.register(emitter, "pnp_emitter")
+    l2n.extract_devices(db.DeviceExtractorBJT3Transistor(PNP), {"C": substrate, "B": base, "E": emitter})
+
     # CONNECTIVITY
-    for region in (nsd, psd, ptap, ntap, poly, nwell, *(layers[name] for name in CHAIN)):
+    for region in (nsd, psd, ptap, ntap, poly, nwell, base, emitter, *(layers[name] for name in CHAIN)):
         l2n.connect(region)
-    for region in (nsd, psd, ptap, ntap, poly):
+    for region in (nsd, psd, ptap, ntap, poly, emitter):
         l2n.connect(region, layers["licon"])
     for lower, upper in zip(CHAIN, CHAIN[1:]):
         l2n.connect(layers[lower], layers[upper])
     l2n.connect(nwell, ntap)
+    l2n.connect(base, nwell)
     l2n.connect_global(substrate, "substrate")
     l2n.connect_global(ptap, "substrate")
 
@@ -170,44 +194,57 @@ def nets_by_name(circuit):
     return found
 
 
+def device_classes(group, tech=None):
+    tech = tech or techfile.load()
+    if group.kind == "pnp":
+        return {PNP}
+    return {tech.devices["nfet"], tech.devices["pfet"]}
+
+
 def side_devices(circuit, group):
-    """The devices of each side: gate on the side's gate net and source or drain on its drain net."""
+    """The devices of each side: gate on the side's gate net and source or drain on its drain net, or for a PNP,
+    base on the side's base net and emitter on its emitter net."""
+    terminals = TERMINALS[group.kind]
+    classes = device_classes(group)
     named = nets_by_name(circuit)
     wanted = []
-    for drain, gate in group.sides:
-        for name in (drain, gate):
+    for net, control in group.sides:
+        for name in (net, control):
             nets = named.get(name, [])
             if not nets:
                 raise CentroidError(f"no net is labelled {name}")
             if len(nets) > 1:
                 raise CentroidError(f"{name} labels {len(nets)} separate nets")
-        wanted.append((named[drain][0].cluster_id, named[gate][0].cluster_id))
+        wanted.append((named[net][0].cluster_id, named[control][0].cluster_id))
     if wanted[0][0] == wanted[1][0]:
         raise CentroidError(f"{group.sides[0][0]} and {group.sides[1][0]} are one net")
 
     members = [[] for _ in group.sides]
     for device in circuit.each_device():
-        terminals = device.device_class()
-        source, gate, drain = (device.net_for_terminal(terminals.terminal_id(name)) for name in "SGD")
-        if gate is None:
+        kind = device.device_class()
+        if kind.name not in classes:
             continue
-        channel = {net.cluster_id for net in (source, drain) if net is not None}
-        hits = [index for index, (drain_id, gate_id) in enumerate(wanted)
-                if gate.cluster_id == gate_id and drain_id in channel]
+        control = device.net_for_terminal(kind.terminal_id(terminals.control))
+        if control is None:
+            continue
+        ends = (device.net_for_terminal(kind.terminal_id(name)) for name in terminals.channel)
+        channel = {net.cluster_id for net in ends if net is not None}
+        hits = [index for index, (net_id, control_id) in enumerate(wanted)
+                if control.cluster_id == control_id and net_id in channel]
         if len(hits) > 1:
             names = " and ".join(group.sides[index][0] for index in hits)
             raise CentroidError(f"device {device.expanded_name()} joins {names}")
         if hits:
             members[hits[0]].append(device)
-    for (drain, gate), devices in zip(group.sides, members):
+    for (net, control), devices in zip(group.sides, members):
         if not devices:
-            raise CentroidError(f"{drain} has no device with its gate on {gate}")
+            raise CentroidError(f"{net} has no device with its {terminals.words[0]} on {control}")
     return members
 
 
-def gate_shapes(l2n, device):
-    """The gate area of one device, from its gate terminal."""
-    terminal = device.device_class().terminal_id("G")
+def area_shapes(l2n, device, name="G"):
+    """The gate area of a MOS device from its gate terminal, or the emitter area of a PNP from its emitter."""
+    terminal = device.device_class().terminal_id(name)
     net = device.net_for_terminal(terminal)
     region = db.Region()
     for reference in net.each_terminal():
@@ -215,21 +252,22 @@ def gate_shapes(l2n, device):
             for shapes in l2n.shapes_of_terminal(reference).values():
                 region += shapes
     if region.is_empty():
-        raise CentroidError(f"device {device.expanded_name()} has no gate shape")
+        raise CentroidError(f"device {device.expanded_name()} has no shape on terminal {name}")
     return region.merged()
 
 
 def measure(l2n, circuit, group):
-    """Device count, gate area and gate-area centroid of each side of a group."""
+    """Device count, gate or emitter area and its centroid for each side of a group."""
+    terminal = TERMINALS[group.kind].area
     sides = []
-    for (drain, gate), devices in zip(group.sides, side_devices(circuit, group)):
+    for (net, control), devices in zip(group.sides, side_devices(circuit, group)):
         area = moment_x = moment_y = 0
         for device in devices:
-            for polygon in gate_shapes(l2n, device).each():
+            for polygon in area_shapes(l2n, device, terminal).each():
                 twice, six_x, six_y = moments(polygon)
                 area, moment_x, moment_y = area + twice, moment_x + six_x, moment_y + six_y
         centroid = (round(fractions.Fraction(moment_x, 3 * area)), round(fractions.Fraction(moment_y, 3 * area)))
-        sides.append(Side(drain, gate, len(devices), area, centroid))
+        sides.append(Side(net, control, len(devices), area, centroid))
     return tuple(sides)
 
 
@@ -241,7 +279,7 @@ def judge(verdict, limit):
         verdict.faults.append(f"{first.devices} and {second.devices} devices {expected}")
     if first.area * right != second.area * left:
         areas = " and ".join(f"{side.area * verdict.dbu ** 2 / 2:g}" for side in verdict.sides)
-        verdict.faults.append(f"gate areas {areas} um2 {expected}")
+        verdict.faults.append(f"{TERMINALS[verdict.group.kind].words[1]} {areas} um2 {expected}")
     apart = [(abs(first.centroid[axis] - second.centroid[axis]), name) for axis, name in enumerate("xy")]
     over = [f"{verdict.nm(distance)} nm in {name}" for distance, name in apart if distance > limit]
     if over:
@@ -301,8 +339,10 @@ def main(argv=None):
     parser.add_argument("--folder", type=pathlib.Path, default=pathlib.Path("build/gds"),
                         help="folder holding CELL.gds of every listed cell")
     parser.add_argument("--gds", type=pathlib.Path, help="check one GDS file against --side and --ratio instead")
-    parser.add_argument("--side", nargs=2, action="append", metavar=("DRAIN", "GATE"), help="with --gds, twice")
+    parser.add_argument("--side", nargs=2, action="append", metavar=("NET", "CONTROL"),
+                        help="with --gds, twice: drain and gate nets, or emitter and base nets with --kind pnp")
     parser.add_argument("--ratio", nargs=2, type=int, default=(1, 1), metavar=("SIDE1", "SIDE2"))
+    parser.add_argument("--kind", choices=KINDS, default="mos", help="with --gds, the devices matched")
     args = parser.parse_args(argv)
 
     if args.gds:
@@ -310,7 +350,7 @@ def main(argv=None):
             parser.error("--gds takes exactly two --side options and no cell names")
         if min(args.ratio) < 1:
             parser.error("--ratio takes two whole numbers of at least 1")
-        group = Group(args.gds.stem, tuple(map(tuple, args.side)), tuple(args.ratio))
+        group = Group(args.gds.stem, tuple(map(tuple, args.side)), tuple(args.ratio), args.kind)
         return run([(args.gds, [group])])
 
     names = list(dict.fromkeys(group.cell for group in LISTED))

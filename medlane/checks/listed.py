@@ -2,12 +2,15 @@
 
 import dataclasses
 
+KINDS = ("mos", "pnp")
+
 
 @dataclasses.dataclass(frozen=True)
 class Group:
     cell: str
-    sides: tuple                  # (drain net, gate net) of each side
-    ratio: tuple = (1, 1)         # device count and gate area, side 1 to side 2
+    sides: tuple                  # (drain net, gate net) of each MOS side, (emitter net, base net) of each PNP side
+    ratio: tuple = (1, 1)         # device count and gate or emitter area, side 1 to side 2
+    kind: str = "mos"
 
     @property
     def name(self):
@@ -16,6 +19,9 @@ class Group:
 
 PAIR = (("D1", "G1"), ("D2", "G2"))
 MIRROR = (("IN", "IN"), ("OUT", "IN"))
+# The upper level has a base for each side and the lower level one shared base.
+LEVEL_UPPER = (("E1", "B1"), ("EM", "BM"))
+LEVEL_LOWER = (("E1", "B"), ("EM", "B"))
 
 LISTED = (
     Group("pair_a1", PAIR),
@@ -23,4 +29,6 @@ LISTED = (
     Group("pair_ea_load", PAIR),
     Group("mirror_n", MIRROR, ratio=(1, 4)),
     Group("mirror_p", MIRROR, ratio=(1, 4)),
+    Group("pnp_level_upper", LEVEL_UPPER, ratio=(1, 48), kind="pnp"),
+    Group("pnp_level_lower", LEVEL_LOWER, ratio=(1, 48), kind="pnp"),
 )

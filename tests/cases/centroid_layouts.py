@@ -1,4 +1,4 @@
-"""Small hand-placed MOS layouts for the centroid check's tests, written as GDS into the test's own folder."""
+"""Small hand-placed MOS and PNP layouts for the centroid check's tests, written as GDS into the test's own folder."""
 
 import dataclasses
 
@@ -27,6 +27,60 @@ class Unit:
     def moved(self, dx=0, dy=0):
         return dataclasses.replace(self, x=self.x + dx, y=self.y + dy)
 
+    @property
+    def nets(self):
+        return (self.gate, self.source, self.drain)
+
+    def draw(self, shape, contact):
+        x, y, w, l = self.x, self.y, self.w, self.l
+        diff = db.Box(x - SD, y, x + l + SD, y + w)
+        shape("diff", diff)
+        shape("poly", db.Box(x, y - 150, x + l, y + w + 500))
+        shape("nsdm" if self.kind == "nfet" else "psdm", diff.enlarged(130, 130))
+        shape("hvi", diff.enlarged(200, 200))
+        if self.kind == "pfet":
+            shape("nwell", diff.enlarged(400, 400))
+        contact(x + l // 2, y + w + 335, self.gate)
+        contact(x - 315, y + w // 2, self.source)
+        contact(x + l + 315, y + w // 2, self.drain)
+
+
+@dataclasses.dataclass(frozen=True)
+class Pnp:
+    x: int           # emitter's lower left corner, nm
+    y: int
+    emitter: str
+    size: int = 1000
+    base: str = "B"
+    collector: str = "C"
+    width: int = None    # emitter width where it differs from size
+
+    def moved(self, dx=0, dy=0):
+        return dataclasses.replace(self, x=self.x + dx, y=self.y + dy)
+
+    @property
+    def nets(self):
+        return (self.emitter, self.base, self.collector)
+
+    def draw(self, shape, contact):
+        """p+ emitter in its own marked n-well, an n+ base tap beside it and a p+ collector tap outside the well."""
+        x, y, size = self.x, self.y, self.size
+        diff = db.Box(x, y, x + (self.width or size), y + size)
+        well = db.Box(x - 600, y - 600, diff.right + 1300, y + size + 600)
+        base = db.Box(diff.right + 400, y, diff.right + 800, y + size)
+        collector = db.Box(well.right + 400, y, well.right + 800, y + size)
+        shape("diff", diff)
+        shape("psdm", diff.enlarged(130, 130))
+        shape("nwell", well)
+        shape("pnpid", well.enlarged(200, 200))
+        shape("tap", base)
+        shape("nsdm", base.enlarged(130, 130))
+        shape("tap", collector)
+        shape("psdm", collector.enlarged(130, 130))
+        contact(diff.center().x, diff.center().y, self.emitter)
+        contact(base.center().x, base.center().y, self.base)
+        contact(collector.center().x, collector.center().y, self.collector)
+
 
 def draw(units, labels=None, nets=(), offset=None, name="case"):
     """A cell of units whose nets each fill one metal plane; with offset, the units sit in a placed subcell.
@@ -43,7 +97,7 @@ def draw(units, labels=None, nets=(), offset=None, name="case"):
         number, datatype = tech.LAYERS[layer]
         cell.shapes(layout.layer(number, datatype if purpose is None else purpose)).insert(box)
 
-    order = list(dict.fromkeys([*nets, *(net for unit in units for net in (unit.gate, unit.source, unit.drain))]))
+    order = list(dict.fromkeys([*nets, *(net for unit in units for net in unit.nets)]))
     if len(order) > len(PLANES):
         raise ValueError(f"{len(order)} nets for {len(PLANES)} planes")
     plane = dict(zip(order, PLANES))
@@ -59,17 +113,7 @@ def draw(units, labels=None, nets=(), offset=None, name="case"):
             shape(CUTS[lower], spot)
 
     for unit in units:
-        x, y, w, l = unit.x, unit.y, unit.w, unit.l
-        diff = db.Box(x - SD, y, x + l + SD, y + w)
-        shape("diff", diff)
-        shape("poly", db.Box(x, y - 150, x + l, y + w + 500))
-        shape("nsdm" if unit.kind == "nfet" else "psdm", diff.enlarged(130, 130))
-        shape("hvi", diff.enlarged(200, 200))
-        if unit.kind == "pfet":
-            shape("nwell", diff.enlarged(400, 400))
-        contact(x + l // 2, y + w + 335, unit.gate)
-        contact(x - 315, y + w // 2, unit.source)
-        contact(x + l + 315, y + w // 2, unit.drain)
+        unit.draw(shape, contact)
 
     extent = cell.bbox().enlarged(1000, 1000)
     for net in order:
@@ -99,3 +143,10 @@ def quad(pitch=3000, **unit):
         Unit(0, pitch, "D2", **unit),
         Unit(pitch, pitch, "D1", **unit),
     ]
+
+
+def ring(pitch=5000, centre="E1", around="EM", **unit):
+    """One unit in the middle of a 3 x 3 square and eight around it: both emitter centroids at the middle."""
+    spots = [(column, row) for row in range(3) for column in range(3) if (column, row) != (1, 1)]
+    return [Pnp(pitch, pitch, centre, **unit)] + [Pnp(pitch * column, pitch * row, around, **unit)
+                                                   for column, row in spots]
