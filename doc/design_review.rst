@@ -273,3 +273,18 @@ up, numbered on from 9.
        pass gate. Run with ``designs/ldo_1v8/studies/inrush_all.sh`` at commit
        22aac76, whose output is ``designs/ldo_1v8/studies/inrush.txt``. The ``tran`` bench is not
        written yet, and it will print the peak VIN current during start-up.
+   * - 14
+     - The plan lets the lower PNP level share one n-well on VSS. Magic
+       extracts one pnp for each well region, so two emitters in one well
+       come out as one device and LVS fails (a trial cell with two emitters
+       at a 4.35 µm pitch in one well). The upper level needs split bases in
+       any case, because Q1's base is E4 and Q2's base is E5.
+     - medium
+     - Every unit of both levels has its own n-well, and units share only
+       their collector bands at a 6.39 µm pitch. ``pnp_level_upper`` has the
+       ports E1 EM B1 BM C and ``pnp_level_lower`` E1 EM B C. Both levels
+       are 81 units (the unit, 48 in the group, 32 dummies) of 3479.8 µm²,
+       and with ``pnp_unit`` they take 7386 µm² against the 8000 µm² of the
+       plan's area table. ``signoff run signoff/medlane.toml`` on the tree
+       of commit 69df57f signed both levels off, with ΔVEB over VT·ln 48 of
+       1.0145 to 1.0197 at every corner point.

@@ -40,15 +40,15 @@ and `signoff lock` compares the project's copies with the lock. `signoff/medlane
 |---|---|
 | `medlane.tech` | GDS layers, rule values named after the kit's periphery rules, current limits |
 | `medlane.cell` | the cell: layout, ports, subcircuit, size checks |
-| `medlane.devices` | nfet_g5v0d10v5 and pfet_g5v0d10v5 rows with fingers and dummies, p+ and n+ taps, cut arrays, via stacks |
-| `medlane.blocks` | guard rings, current mirrors, common-centroid pairs, the pass-device array |
+| `medlane.devices` | nfet_g5v0d10v5 and pfet_g5v0d10v5 rows with fingers and dummies, the pnp_05v5 unit, p+ and n+ taps, cut arrays, via stacks |
+| `medlane.blocks` | guard rings, current mirrors, common-centroid pairs, centroid PNP arrays, the pass-device array |
 | `medlane.checks` | the centroid check of matched devices |
 
 Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size below a rule minimum, off the grid or of the wrong type raises `SizeError` with the parameter's name.
 
 ## Primitive cells
 
-`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit 22055d5, which ended SIGNOFF PASS with the centroid_moved fault caught.
+`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit 69df57f, which ended SIGNOFF PASS with the centroid_moved fault caught.
 
 | Cell | Contents | Row | Worst figure |
 |---|---|---|---|
@@ -62,6 +62,9 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 | `pair_a1` | A1 pair MA1/MA2, nfet 8 + 8 units of 25/10 µm in two cross-quad rows, p+ ring | offset within ±1.538 mV, 3σ of 40 samples at tt, 27 °C | −0.775 to 0.703 mV |
 | `pair_ea` | error-amplifier pair MN1/MN2, nfet 8 + 8 units of 12.5/5 µm, p+ ring | offset within ±3.853 mV, as above | −1.645 to 1.773 mV |
 | `pair_ea_load` | error-amplifier load MP1/MP2, pfet 2 + 2 units of 4/5 µm, n+ ring | offset within ±10.709 mV, as above | −8.854 to 8.924 mV |
+| `pnp_level_upper` | Q1 and Q2, pnp_05v5 1:48 in a 7 × 7 core with 32 dummies, split bases (ports E1 EM B1 BM C) | ΔVEB over VT·ln 48 within 1.00 to 1.04, every corner, and 3σ of 40 samples at tt | 1.0145 to 1.0197; 3σ 1.0137 to 1.0185 |
+| `pnp_level_lower` | Q4 and Q5, the same array with one base (ports E1 EM B C) | as above | 1.0145 to 1.0197; 3σ 1.0148 to 1.0177 |
+| `pnp_unit` | Q3, one unit in a ring of eight dummies (ports E1 B C) | | |
 
 The pass array's wires and cut arrays are sized for 20 mA from the kit's current limits at 90 °C, halved for 125 °C. Its worst ratio of current to limit is 0.9996, on the met3 buses.
 
@@ -77,9 +80,13 @@ The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its ta
 | `pair_ea` | 1.471 | 3.853 mV | 0.519 mV | 0.570 mV |
 | `pair_ea_load` | 0.529 | 10.709 mV | 2.683 mV | 2.963 mV |
 
+### PNP arrays
+
+`medlane.devices.pnp` draws the pnp_05v5 unit from the rules: a 3.40 × 3.40 µm p+ emitter, the only size that Magic extracts as the modelled `sky130_fd_pr__pnp_05v5_W3p40L3p40`, in its own n-well with an n+ base ring, and a p+ collector ring. Units sit at a pitch of 6.39 µm and share their collector bands. Two emitters in one n-well extract as one device, so every unit has a well of its own. `medlane.blocks.pnp_array` places the single unit at the centre and the group in opposite pairs around it, so both emitter centroids fall on the centre, and closes the core with a ring of dummies whose emitter and base are on the collector. The pnp bench (`benches/pnp.sp`) drives both emitters of each extracted level with the branch current of 10 µA and prints ΔVEB over VT·ln 48 at the temperature read back in the deck. At tt and 27 °C that is 101.77 mV against 100.13 mV by hand (`designs/ldo_1v8/studies/pnp_check.txt`).
+
 ### Centroid check
 
-`make check-centroid` runs `medlane.checks.centroid` on every cell listed in `medlane/checks/listed.py`. It extracts the thick-oxide MOS devices of the GDS with klayout.db's `LayoutToNetlist`, without combining fingers, groups them by drain and gate net, and fails when the two sides' gate-area centroids differ by more than 5 nm in x or y, or when their device counts or gate areas break the listed ratio (1:1 for the pairs, 1:4 for the mirrors). In the hand-worked case of `tests/test_centroid.py`, side D1 has gates of 2 µm² centred at (500, 1000) nm and 1 µm² at (6500, 500) nm, so its centroid is (2500, 833) nm, and side D2 mirrors it at (7500, 833) nm. The check prints exactly these figures and fails on the 5000 nm in x. On the built cells every group passes with both centroids equal to the nm (for example `pair_a1` at (51595, 29215) nm).
+`make check-centroid` runs `medlane.checks.centroid` on every cell listed in `medlane/checks/listed.py`. It extracts the thick-oxide MOS devices of the GDS with klayout.db's `LayoutToNetlist`, without combining fingers, groups them by drain and gate net, and fails when the two sides' gate-area centroids differ by more than 5 nm in x or y, or when their device counts or gate areas break the listed ratio (1:1 for the pairs, 1:4 for the mirrors, 1:48 for the PNP levels, whose emitters are grouped by area). In the hand-worked case of `tests/test_centroid.py`, side D1 has gates of 2 µm² centred at (500, 1000) nm and 1 µm² at (6500, 500) nm, so its centroid is (2500, 833) nm, and side D2 mirrors it at (7500, 833) nm. The check prints exactly these figures and fails on the 5000 nm in x. On the built cells every group passes with both centroids equal to the nm (for example `pair_a1` at (51595, 29215) nm).
 
 The planted fault `centroid_moved` (`tests/faults/centroid_moved.patch`) moves the first unit of side A of every pair one device pitch along its row. `signoff run signoff/medlane.toml` applies it to a copy, rebuilds the GDS with `make layout` and requires `make check-centroid` to fail with `pair_a1 D1/D2 FAIL: D1 at (50309, 29215) nm, D2 at (51595, 29215) nm, apart by 1286 nm in x (limit 5 nm)`.
 
