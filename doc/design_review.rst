@@ -288,3 +288,104 @@ up, numbered on from 9.
        plan's area table. ``signoff run signoff/medlane.toml`` on the tree
        of commit 69df57f signed both levels off, with ΔVEB over VT·ln 48 of
        1.0145 to 1.0197 at every corner point.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes made since the plan was reviewed were put to one reviewer who
+saw only the locked specification, the plan and a list of the changes: the
+bandgap's A1OUT and PG pins, one n-well for each PNP unit, the divider as
+strings of equal segments, the nodesets with ``gminsteps=0`` and the proved
+operating points, and the equal split of the 15 mV mismatch line over seven
+terms. The reviewer read the kit's resistor and PNP mismatch terms, Magic's
+tech file, netgen's set-up and ngspice's source, and made two single-device
+ngspice runs at tt. The pnp_05v5_W3p40L3p40 has a beta of 9.2, 14.5 and 24.4
+at 5 µA and −40, 27 and 125 °C, and ngspice only warns, and exits 0, when a
+nodeset names a node that does not exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 40 9 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Recommended fix
+     - State
+   * - R1
+     - The divider's own mismatch exceeds its share. With the kit's
+       4.64 %·µm, R4 and R5 give 0.451 % σ on the ratio, which is 7.8 mV at
+       VOUT at 3σ against the 5.67 mV share.
+     - medium
+     - Each resistor as two parallel strings of twice the length, 3.9 mV
+       at 3σ for about 1500 µm² more.
+     - Listed (``miss:divider_mismatch``) until the sizing code and the
+       divider follow.
+   * - R2
+     - The Monte Carlo's 15.5 mV at 125 °C is above the 15 mV line, and the
+       equal split ignores what each term costs. The PNP term (about 0.9 mV
+       at 3σ) is not among the seven terms.
+     - low
+     - Share the budget by cost from each term's sensitivity and kit σ, add
+       the PNP term.
+     - Listed with ``miss:vout_mismatch_line``. The ``vout_mc`` row itself
+       is met.
+   * - R3
+     - Nodesets on internal node names of the schematic do not exist in an
+       extracted netlist, and ngspice ignores them with a warning, so the
+       extracted runs would start from zero.
+     - medium
+     - Nodesets only on labelled nets, and a bench that fails on an ignored
+       nodeset.
+     - Listed (``miss:nodesets_extracted``) for the extracted tile. A wrong
+       root is still caught by ``regulating``.
+   * - R4
+     - With ``gminsteps=0`` the fallback is source stepping from 0 V, which
+       discards the nodesets and can pass the bandgap's zero-current state.
+     - medium
+     - Nodesets per corner, a transient operating point as the fallback.
+     - A wrong root fails ``block_regulating`` rather than passing. All 18
+       points and 120 samples regulated at commit 4ea1b81.
+   * - R5
+     - Every DC bench starts in the conducting state, so a start-up leg that
+       cuts off too early shows only in a start-up transient.
+     - medium
+     - A slow VIN ramp without nodesets at every corner that must end
+       regulating.
+     - In the ``tran`` bench's pending row (10 ms ramp from discharged
+       nodes at every corner), not built yet.
+   * - R6
+     - HVI over a PNP array would turn the emitter into MV diffusion, and
+       the arrays' n-wells must keep 2.0 µm from HV n-wells (nwell.8).
+     - low
+     - A generator test for both.
+     - ``tests/test_pnp.py`` requires no HVI on the unit. The 2.0 µm to HV
+       wells belongs to the block layouts.
+   * - R7
+     - The PNP and resistor dummies extract as devices, so block LVS fails
+       unless the block netlists hold them.
+     - low
+     - Dummies in the array subcircuits and in the ``bgr`` schematic.
+     - The array subcircuits hold them. Listed for the block schematics
+       (``miss:schematic_dummies``).
+   * - R8
+     - The A1 loop is measured only at block level, without the tile's join
+       wire and any tile loads on PG.
+     - low
+     - Double injection also on the extracted ``bgr`` with the tile's loads.
+     - Open with the block layouts.
+   * - R9
+     - Equal segments within 0.2 % of the divider ratio need 8:17, and the
+       extracted resistance with two heads a segment is 2.5 % above the
+       schematic's single resistors.
+     - low
+     - Draw the schematic as the same segments.
+     - Listed with ``miss:schematic_dummies`` for the schematics.
+
+The reviewer found sound as they are: the A1OUT and PG pins (both A1
+feedback paths pass through PG, so the break opens the whole loop), one
+n-well for each PNP unit with the 9 × 9 centroid arrangement at M = 48, the
+divider's structure of equal segments with end dummies, and the operating
+point windows with their rows. The A1 phase margin itself, the PNP unit's
+rules beyond well spacing, the scaling of MOS mismatch with fingers, the
+Monte Carlo figures and the CI time were not checked by the reviewer.
