@@ -132,6 +132,6 @@ The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commi
 | build | 3 s |
 | `make check-centroid` | 1 s |
 | tests (1216) | 42 s |
-| `signoff run signoff/medlane.toml` (13 cells, 143 bench runs and one planted fault) | 56 s |
+| `signoff run signoff/medlane.toml` (13 cells, their benches and one planted fault) | 56 s |
 | `signoff run signoff/ldo_1v8.toml` (174 runs) | 104 s |
 | total | 215 s |
