@@ -1,8 +1,10 @@
 """Writes the GDS and netlist of every cell that signoff/medlane.toml lists."""
 
 import argparse
+import importlib.util
 import json
 import pathlib
+import re
 
 from medlane import bipolar, blocks, devices
 from medlane.devices import FLAVOURS
@@ -18,6 +20,11 @@ PNPS = {
     "pnp_level_upper": ("bgr", "Q1", "Q2", "split"),
     "pnp_level_lower": ("bgr", "Q4", "Q5", "shared"),
     "pnp_unit": ("bgr", "Q3", None, "shared"),
+}
+
+# The bandgap's R1 and R2 share one row of equal segments, named as in bgr.sch.
+RATIOS = {
+    "res_r1r2": ("bgr", (("R1", "TOPB", "E2"), ("R2", "VREF", "E3"))),
 }
 
 
@@ -55,6 +62,109 @@ def sized_pnp(name, sizing=SIZING):
     return blocks.pnp_array(ratio, name=name, bases=bases, emitter=emitters[0] / 1000)
 
 
+def sized_ratio(name, sizing=SIZING):
+    """An interleaved resistor array with the segments of its strings in the design's sizing."""
+    block, ends = RATIOS[name]
+    devices = json.loads(pathlib.Path(sizing).read_text())["devices"][block]
+    strings, sizes = [], set()
+    for label, first, last in ends:
+        parts = [devices[key] for key in sorted(devices) if re.fullmatch(rf"{label}[A-Z]", key)]
+        if not parts or any(key not in part for part in parts for key in ("model", "W", "L")):
+            raise ValueError(f"{name}: {block} {label} needs segments {label}A, {label}B ... with model, W and L in {sizing}")
+        sizes |= {(part["model"], part["W"], part["L"]) for part in parts}
+        strings.append((label, len(parts), first, last))
+    if len(sizes) != 1:
+        raise ValueError(f"{name}: the segments of {' and '.join(label for label, *_ in ends)} differ in size")
+    model, width, length = sizes.pop()
+    if not model.startswith("res_xhigh_po_"):
+        raise ValueError(f"{name}: {model} is not a res_xhigh_po segment")
+    return blocks.resistor_array(width, length, strings, name=name)
+
+
+# FOLDED RESISTORS
+# Each sized resistor is a string of equal segments, with taps at the nets between the devices it joins. A segment
+# count is chosen for a near-square row; the segment's length then follows from the kit's head and body formula,
+# because every extra segment adds a pair of heads. The divider's two arms share one segment, so R5/R4 is the
+# count ratio 25/53, 0.08 % above the sized one with the heads included.
+SIZING_SCRIPT = SIZING.with_name("sizing.py")
+FOLDED = {
+    "res_rz": ("error_amp", "RZ", (("RZ", 16, "NZ"),), "N1"),
+    "res_startup": ("bgr", "RS", (("RSUA", 10, "VIN"), ("RSUB", 10, "RSU_1"), ("RSUC", 10, "RSU_2"),
+                                   ("RSUD", 10, "RSU_3")), "X"),
+    "res_divider": ("ldo_1v8", "R", (("R4", 53, "VSS"), ("R5", 25, "FB")), "VSENSE"),
+}
+DIVIDER_TOLERANCE = 0.002
+
+
+def kit_resistance():
+    """The sizing script's res_xhigh_po formulas: resistance(w, l) and resistor_length(w, value, name)."""
+    spec = importlib.util.spec_from_file_location("ldo_1v8_sizing", SIZING_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.resistance, module.resistor_length
+
+
+def folded_plan(name, sizing=SIZING):
+    """Width, segment length in um, segment counts and nets of a folded resistor cell."""
+    block, label, parts, last = FOLDED[name]
+    devices = json.loads(pathlib.Path(sizing).read_text())["devices"][block]
+    resistance, resistor_length = kit_resistance()
+    sizes = []
+    for device, _, _ in parts:
+        size = devices.get(device)
+        if size is None or any(key not in size for key in ("model", "W", "L")):
+            raise ValueError(f"{name}: {block} {device} needs model, W and L in {sizing}")
+        if not size["model"].startswith("res_xhigh_po_"):
+            raise ValueError(f"{name}: {block} {device} is a {size['model']}, not a res_xhigh_po")
+        sizes.append(size)
+    if len({size["W"] for size in sizes}) != 1:
+        raise ValueError(f"{name}: {', '.join(device for device, *_ in parts)} differ in width")
+    width = sizes[0]["W"]
+    values = [resistance(width, size["L"]) for size in sizes]
+    counts = [count for _, count, _ in parts]
+    length = resistor_length(width, sum(values) / sum(counts), name)
+    drawn = resistance(width, length)
+    for (device, count, _), value in zip(parts, values):
+        if abs(count * drawn / value - 1) > DIVIDER_TOLERANCE / 2:
+            raise ValueError(f"{name}: {count} segments of {length} um give {count * drawn:.0f} ohm for {device}, "
+                             f"not its {value:.0f} ohm")
+    taps, total = {}, 0
+    for _, count, first in parts[1:]:
+        total += parts[len(taps)][1]
+        taps[total] = first
+    return {"w": width, "l": length, "segments": sum(counts), "label": label, "first": parts[0][2], "last": last,
+            "taps": taps, "counts": {device: count for device, count, _ in parts}, "values": values,
+            "drawn": [count * drawn for count in counts]}
+
+
+def sized_folded(name, sizing=SIZING):
+    """A folded resistor cell with the segments its plan gives."""
+    plan = folded_plan(name, sizing)
+    cell = blocks.resistor_array(plan["w"], plan["l"], [(plan["label"], plan["segments"], plan["first"], plan["last"],
+                                                         plan["taps"])], name=name)
+    cell.info["plan"] = plan
+    return cell
+
+
+# MIM ARRAYS
+# Each array is the sized device's MF units of its W x L, and the cell's TOP is the schematic's first terminal.
+CAPS = {
+    "cap_cc_ea": ("error_amp", "CC"),
+    "cap_cc_a1": ("bgr", "CC"),
+}
+
+
+def sized_cap(name, sizing=SIZING):
+    """A MIM array cell with the units of its capacitor in the design's sizing."""
+    block, label = CAPS[name]
+    size = json.loads(pathlib.Path(sizing).read_text())["devices"][block][label]
+    if any(key not in size for key in ("model", "W", "L", "MF")):
+        raise ValueError(f"{name}: {block} {label} needs model, W, L and MF in {sizing}")
+    if size["model"] != "cap_mim_m3_1":
+        raise ValueError(f"{name}: {size['model']} is not a cap_mim_m3_1")
+    return blocks.cap_array(size["MF"], size["W"], size["L"], name=name)
+
+
 def library():
     """The sign-off cells, each drawn from its sizes here."""
     return [
@@ -68,6 +178,9 @@ def library():
         blocks.pass_array(),
         *(sized_pair(name) for name in PAIRS),
         *(sized_pnp(name) for name in PNPS),
+        *(sized_ratio(name) for name in RATIOS),
+        *(sized_folded(name) for name in FOLDED),
+        *(sized_cap(name) for name in CAPS),
     ]
 
 

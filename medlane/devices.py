@@ -271,10 +271,17 @@ def tap(kind, width, height, net, name=None, kit="sky130"):
     return cell
 
 
-# BIPOLAR
-# medlane.bipolar draws with the helpers above, so its generators are looked up on first use to avoid an import cycle
+# BIPOLAR AND PASSIVES
+# medlane.bipolar, medlane.passives and medlane.capacitors draw with the helpers above, so their generators are
+# looked up on first use to avoid an import cycle
 def __getattr__(name):
     if name in ("pnp", "pnp_dummy"):
         from medlane import bipolar
         return getattr(bipolar, name)
+    if name in ("resistor",):
+        from medlane import passives
+        return getattr(passives, name)
+    if name in ("mim",):
+        from medlane import capacitors
+        return getattr(capacitors, name)
     raise AttributeError(f"module {__name__!r} has no attribute {name!r}")

@@ -29,6 +29,8 @@ LAYERS = {
     "hvntm": (125, 20),
     "capm": (89, 44),
     "pnpid": (82, 44),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
     "boundary": (235, 4),
 }
 
@@ -64,12 +66,18 @@ RULES = {
     "poly.5": 55,
     "poly.7": 250,
     "poly.8": 130,
+    "poly.9": 480,             # poly resistor to poly or diff
     "hvi.1": 600,
     "hvi.2a": 700,
     "hvntm.1": 700,
     "hvntm.2": 700,
     "hvntm.3": 185,            # HVNTM enclosure of n+ diff inside HVI
     "hvntm.6a": 185,           # HVNTM to p+ tap
+    "rpm.3": 200,              # URPM enclosure of the poly resistor
+    "rpm.4": 110,              # PSDM enclosure of the poly resistor
+    "rpm.5": 95,               # NPC enclosure of the poly resistor
+    "urpm.1a": 1270,
+    "urpm.2": 840,
     "npc.1": 270,
     "npc.2": 270,
     "npc.4": 90,               # NPC to gate
@@ -78,6 +86,9 @@ RULES = {
     "nsd.5a": 125,             # implant enclosure of diff or tap
     "nsd.7": 130,
     "licon.1": 170,
+    "licon.1b": 190,           # licon width on a poly resistor head
+    "licon.1c": 2000,          # licon length on a poly resistor head
+    "licon.2b": 350,           # licon to licon across a poly resistor head
     "licon.2": 170,
     "licon.5a": 40,
     "licon.5c": 60,
@@ -121,6 +132,21 @@ RULES = {
     "m3.3d": 400,
     "m3.4": 65,
     "m3.6": 240000,            # nm2
+    "via3.1": 200,
+    "via3.2": 200,
+    "via3.4": 60,              # met3 enclosure of via3
+    "m4.1": 300,
+    "m4.2": 300,
+    "m4.3": 65,                # met4 enclosure of via3
+    "capm.1": 1000,
+    "capm.2a": 840,
+    "capm.2b": 1200,           # bottom plate to bottom plate, and to unrelated met3
+    "capm.3": 140,             # met3 enclosure of capm
+    "capm.4": 140,             # capm enclosure of via3
+    "capm.5": 140,             # capm to via3 off it
+    "capm.8": 140,             # capm to via2, and no via2 under it
+    "capm.11": 1340,           # capm to unrelated met3 in Magic's full rules; the KLayout deck asks 500
+    "m4.5ab": 400,             # spacing to met4 wider than 3 um
 }
 
 # ELECTRICAL LIMITS

@@ -7,13 +7,14 @@ import klayout.db as db
 import pytest
 
 from medlane import tech
-from medlane.blocks import mirror, pnp_array
+from medlane.blocks import mirror, pnp_array, resistor_array
 from medlane.checks import centroid, listed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import centroid_layouts as cases  # noqa: E402
+import resistor_layouts as rows  # noqa: E402
 from centroid_layouts import Unit  # noqa: E402
 
 PAIR = listed.Group("case", (("D1", "G"), ("D2", "G")))
@@ -276,10 +277,12 @@ def test_listing_names_pairs_mirrors_and_pnp_levels():
         "pair_a1": ((1, 1), "mos"), "pair_ea": ((1, 1), "mos"), "pair_ea_load": ((1, 1), "mos"),
         "mirror_n": ((1, 4), "mos"), "mirror_p": ((1, 4), "mos"),
         "pnp_level_upper": ((1, 48), "pnp"), "pnp_level_lower": ((1, 48), "pnp"),
+        "res_r1r2": ((8, 19), "res"),
     }
     sides = {group.cell: group.sides for group in listed.LISTED}
     assert sides["pnp_level_upper"] == (("E1", "B1"), ("EM", "BM"))
     assert sides["pnp_level_lower"] == (("E1", "B"), ("EM", "B"))
+    assert sides["res_r1r2"] == (("TOPB", "E2"), ("VREF", "E3"))
 
 
 # PNP ARRAYS
@@ -392,3 +395,125 @@ def test_pnp_command_line(tmp_path):
     done = command("--gds", path, "--kind", "pnp", "--side", "E1", "B", "--side", "EM", "B", "--ratio", 1, 8)
     assert done.returncode == 1
     assert done.stdout.splitlines()[0].endswith("apart by 10 nm in y (limit 5 nm)")
+
+
+# RESISTOR STRINGS
+# Segments 1 x 4 um at a pitch of 3 um, bodies from y = 0: string A in slots 1 and 4, string B in 0, 2, 3 and 5.
+#   A  x = (3500 + 12500) / 2 = 8000
+#   B  x = (500 + 6500 + 9500 + 15500) / 4 = 8000, both at y = 2000, with 8 and 16 um2 of body
+STRINGS = listed.Group("case", (("PA", "QA"), ("PB", "QB")), ratio=(2, 4), kind="res")
+STRINGS_SWAPPED = listed.Group("case", (("PB", "QB"), ("PA", "QA")), ratio=(4, 2), kind="res")
+
+
+def string_verdict(tmp_path, segments, group=STRINGS, **options):
+    path = rows.write(tmp_path / "case.gds", segments, **options)
+    (found,) = centroid.check(path, [group])
+    return found
+
+
+def test_resistor_strings_pass_with_hand_worked_centroids(tmp_path):
+    found = string_verdict(tmp_path, rows.row("BABBAB"))
+    assert [(side.net, side.control, side.devices, side.area, side.centroid) for side in found.sides] == [
+        ("PA", "QA", 2, 16_000_000, (8000, 2000)),
+        ("PB", "QB", 4, 32_000_000, (8000, 2000)),
+    ]
+    assert line(found) == "case PA/PB pass: PA at (8000, 2000) nm, PB at (8000, 2000) nm, 2 and 4 devices"
+
+
+def test_resistor_dummies_are_left_out(tmp_path):
+    found = string_verdict(tmp_path, rows.row("-BABBAB-"))
+    assert found.passed and [side.devices for side in found.sides] == [2, 4]
+
+
+def test_resistor_hand_worked_miss(tmp_path):
+    # A in slots 1 and 2 at x = 5000, B in 0, 3, 4 and 5 at x = (500 + 9500 + 12500 + 15500) / 4 = 9500
+    found = string_verdict(tmp_path, rows.row("BAABBB"))
+    assert line(found) == "case PA/PB FAIL: PA at (5000, 2000) nm, PB at (9500, 2000) nm, apart by 4500 nm in x (limit 5 nm)"
+
+
+# Moving one of A's two segments by d moves A's centroid by d / 2, one of B's four moves B's by d / 4.
+@pytest.mark.parametrize("group", [STRINGS, STRINGS_SWAPPED], ids=["A_first", "B_first"])
+@pytest.mark.parametrize("moved, scale", [(1, 2), (5, 4)], ids=["A_moved", "B_moved"])
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("steps, passes", [(1, True), (2, False)], ids=["on_limit", "one_step_past"])
+def test_resistor_limit_in_each_axis_and_order(tmp_path, group, moved, scale, axis, steps, passes):
+    segments = rows.row("BABBAB")
+    segments[moved] = segments[moved].moved(**{f"d{axis}": 5 * steps * scale})
+    found = string_verdict(tmp_path, segments, group)
+    apart = [abs(found.sides[0].centroid[index] - found.sides[1].centroid[index]) for index in (0, 1)]
+    assert apart == ([5 * steps, 0] if axis == "x" else [0, 5 * steps])
+    assert found.passed is passes
+    if not passes:
+        assert line(found).endswith(f"apart by 10 nm in {axis} (limit 5 nm)")
+
+
+@pytest.mark.parametrize("group, counts, ratio", [(STRINGS, "2 and 3", "2:4"), (STRINGS_SWAPPED, "3 and 2", "4:2")],
+                         ids=["A_first", "B_first"])
+def test_resistor_unequal_counts(tmp_path, group, counts, ratio):
+    found = string_verdict(tmp_path, rows.row("BABAB"), group)
+    assert not found.passed
+    assert any(text.endswith(f", {counts} devices where the ratio is {ratio}") for text in found.lines())
+
+
+@pytest.mark.parametrize("group, areas, ratio", [(STRINGS, "10 and 16", "2:4"), (STRINGS_SWAPPED, "16 and 10", "4:2")],
+                         ids=["A_first", "B_first"])
+def test_resistor_unequal_body_areas(tmp_path, group, areas, ratio):
+    segments = rows.row("BABBAB")
+    segments[1] = dataclasses.replace(segments[1], l=6000)
+    found = string_verdict(tmp_path, segments, group)
+    assert f"body areas {areas} um2 where the ratio is {ratio}" in [text.split(", ")[-1] for text in found.lines()]
+
+
+def test_resistor_missing_end_label(tmp_path):
+    found = string_verdict(tmp_path, rows.row("BABBAB"), labels=["PA", "QA", "PB"])
+    assert line(found) == "case PA/PB FAIL: no net is labelled QB"
+
+
+def test_resistor_string_that_stops_short(tmp_path):
+    segments = rows.row("BABBAB")
+    segments[4] = dataclasses.replace(segments[4], top="X")
+    assert line(string_verdict(tmp_path, segments)).startswith("case PA/PB FAIL: PA to QA: no segment at the net after")
+
+
+def test_resistor_string_that_branches(tmp_path):
+    segments = rows.row("BABBAB") + [rows.Segment(18000, "A1", "QA")]
+    assert line(string_verdict(tmp_path, segments)).startswith("case PA/PB FAIL: PA to QA: 2 segments at the net after")
+
+
+def test_resistor_segment_in_both_strings(tmp_path):
+    group = listed.Group("case", (("PA", "QA"), ("QA", "PA")), ratio=(1, 1), kind="res")
+    assert "is in both PA and QA" in line(string_verdict(tmp_path, rows.row("BABBAB"), group))
+
+
+def test_resistor_group_does_not_take_mos_devices(tmp_path):
+    group = listed.Group("case", (("D1", "S"), ("D2", "S")), kind="res")
+    assert line(verdict(tmp_path, cases.quad(), group)) == "case D1/D2 FAIL: D1 to S: no segment at its first end"
+
+
+def test_mos_group_does_not_take_resistors(tmp_path):
+    group = listed.Group("case", (("PA", "QA"), ("PB", "QB")))
+    assert line(string_verdict(tmp_path, rows.row("BABBAB"), group)) == (
+        "case PA/PB FAIL: PA has no device with its gate on QA")
+
+
+def test_drawn_resistor_array_keeps_every_segment(tmp_path):
+    cell = resistor_array(1.41, 2.0, (("A", 2, "PA", "QA"), ("B", 4, "PB", "QB")), name="strings")
+    cell.write(tmp_path)
+    (found,) = centroid.check(tmp_path / "gds" / "strings.gds", [STRINGS])
+    assert found.passed, found.lines()
+    assert [side.devices for side in found.sides] == [2, 4]
+    assert found.sides[0].area == 2 * 2 * 1410 * 2000
+
+
+def test_resistor_command_line(tmp_path):
+    path = rows.write(tmp_path / "strings.gds", rows.row("BABBAB"))
+    done = command("--gds", path, "--kind", "res", "--side", "PA", "QA", "--side", "PB", "QB", "--ratio", 2, 4)
+    assert done.returncode == 0
+    assert done.stdout.splitlines() == [
+        "strings PA/PB pass: PA at (8000, 2000) nm, PB at (8000, 2000) nm, 2 and 4 devices",
+        "centroid check pass: 1 group",
+    ]
+    path = rows.write(tmp_path / "moved.gds", rows.row("AABBBB"))
+    done = command("--gds", path, "--kind", "res", "--side", "PA", "QA", "--side", "PB", "QB", "--ratio", 2, 4)
+    assert done.returncode == 1
+    assert done.stdout.splitlines()[-1] == "centroid check FAIL: 1 of 1 group"

@@ -1,5 +1,5 @@
-"""Gate-area centroids of matched MOS devices and emitter-area centroids of matched PNP devices, extracted from
-the GDS, held to one grid step."""
+"""Gate-area centroids of matched MOS devices, emitter-area centroids of matched PNP devices and body-area centroids
+of interleaved resistor strings, extracted from the GDS, held to one grid step."""
 
 import argparse
 import dataclasses
@@ -17,6 +17,7 @@ METALS = ("li", "met1", "met2", "met3")
 CHAIN = ("licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
 TEXT_PURPOSES = (techfile.PIN_PURPOSE, techfile.LABEL_PURPOSE)
 PNP = "pnp_05v5"
+RESISTOR = "res_xhigh_po"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -30,6 +31,7 @@ class Terminals:
 TERMINALS = {
     "mos": Terminals("G", "SD", "G", ("gate", "gate areas")),
     "pnp": Terminals("B", "E", "E", ("base", "emitter areas")),
+    "res": Terminals(None, "AB", None, ("string", "body areas")),
 }
 
 
@@ -39,8 +41,8 @@ class CentroidError(Exception):
 
 @dataclasses.dataclass(frozen=True)
 class Side:
-    net: str                 # drain or emitter net
-    control: str             # gate or base net
+    net: str                 # drain or emitter net, or a string's first end
+    control: str             # gate or base net, or a string's last end
     devices: int
     area: int                # twice the summed gate or emitter area, in square database units
     centroid: tuple          # x, y in whole database units
@@ -107,7 +109,11 @@ def extract(path, tech=None):
         number, datatype = tech.layers[name]
         return l2n.make_layer(layout.layer(number, datatype if purpose is None else purpose), name)
 
-    layers = {name: drawn(name) for name in ("diff", "tap", "poly", "nwell", "hvi", "nsdm", "psdm", "pnpid", *CHAIN)}
+    layers = {name: drawn(name) for name in ("diff", "tap", "poly", "nwell", "hvi", "nsdm", "psdm", "pnpid", "polyres",
+                                             "urpm", *CHAIN)}
+    # A resistor's body is cut out of the poly, so its heads are the only poly that conducts on either side.
+    body = layers["poly"] & layers["polyres"] & layers["urpm"]
+    layers["poly"] = layers["poly"] - body
     diff, poly, nwell, hvi = (layers[name] for name in ("diff", "poly", "nwell", "hvi"))
     nsdm, psdm, tap = layers["nsdm"], layers["psdm"], layers["tap"]
 
@@ -134,6 +140,10 @@ def extract(path, tech=None):
     l2n.register(base, "pnp_base")
     l2n.register(emitter, "pnp_emitter")
     l2n.extract_devices(db.DeviceExtractorBJT3Transistor(PNP), {"C": substrate, "B": base, "E": emitter})
+
+    # Each body polygon is one segment, from the head touching it at one end to the head at the other.
+    l2n.register(body, "res_body")
+    l2n.extract_devices(db.DeviceExtractorResistor(RESISTOR, 1.0), {"R": body, "C": poly})
 
     # CONNECTIVITY
     for region in (nsd, psd, ptap, ntap, poly, nwell, base, emitter, *(layers[name] for name in CHAIN)):
@@ -198,6 +208,8 @@ def device_classes(group, tech=None):
     tech = tech or techfile.load()
     if group.kind == "pnp":
         return {PNP}
+    if group.kind == "res":
+        return {RESISTOR}
     return {tech.devices["nfet"], tech.devices["pfet"]}
 
 
@@ -242,6 +254,65 @@ def side_devices(circuit, group):
     return members
 
 
+def labelled(named, name):
+    nets = named.get(name, [])
+    if not nets:
+        raise CentroidError(f"no net is labelled {name}")
+    if len(nets) > 1:
+        raise CentroidError(f"{name} labels {len(nets)} separate nets")
+    return nets[0]
+
+
+def string_devices(circuit, group):
+    """The segments of each string, followed from its first end through nets that join exactly two segments to its
+    last end. A branch, a shorted segment or a string that stops short cannot be judged."""
+    named = nets_by_name(circuit)
+    ends = [(labelled(named, first), labelled(named, last)) for first, last in group.sides]
+    taken = {}
+    members = []
+    for (first, last), (start, stop) in zip(group.sides, ends):
+        devices, net, came = [], start, None
+        while net.cluster_id != stop.cluster_id:
+            onward = [reference.device() for reference in net.each_terminal()
+                      if reference.device().device_class().name == RESISTOR
+                      and (came is None or reference.device().id() != came.id())]
+            where = "its first end" if came is None else f"the net after {came.expanded_name()}"
+            if len(onward) != 1:
+                fault = "no segment" if not onward else f"{len(onward)} segments"
+                raise CentroidError(f"{first} to {last}: {fault} at {where}")
+            device = onward[0]
+            terminals = [device.net_for_terminal(device.device_class().terminal_id(name)) for name in "AB"]
+            if any(other is None for other in terminals) or terminals[0].cluster_id == terminals[1].cluster_id:
+                raise CentroidError(f"{first} to {last}: segment {device.expanded_name()} is shorted or open")
+            if device.id() in taken:
+                raise CentroidError(f"segment {device.expanded_name()} is in both {taken[device.id()]} and {first}")
+            taken[device.id()] = first
+            devices.append(device)
+            net = terminals[1] if terminals[0].cluster_id == net.cluster_id else terminals[0]
+            came = device
+        if not devices:
+            raise CentroidError(f"{first} and {last} are one net")
+        members.append(devices)
+    return members
+
+
+def body_shapes(l2n, device):
+    """The body of a resistor segment: the body polygon that both of its heads touch."""
+    region = l2n.layer_by_name("res_body")
+    for name in "AB":
+        terminal = device.device_class().terminal_id(name)
+        net = device.net_for_terminal(terminal)
+        heads = db.Region()
+        for reference in net.each_terminal():
+            if reference.device().id() == device.id() and reference.terminal_id() == terminal:
+                for shapes in l2n.shapes_of_terminal(reference).values():
+                    heads += shapes
+        region = region.interacting(heads)
+    if region.count() != 1:
+        raise CentroidError(f"segment {device.expanded_name()} has {region.count()} body shapes")
+    return region
+
+
 def area_shapes(l2n, device, name="G"):
     """The gate area of a MOS device from its gate terminal, or the emitter area of a PNP from its emitter."""
     terminal = device.device_class().terminal_id(name)
@@ -260,10 +331,12 @@ def measure(l2n, circuit, group):
     """Device count, gate or emitter area and its centroid for each side of a group."""
     terminal = TERMINALS[group.kind].area
     sides = []
-    for (net, control), devices in zip(group.sides, side_devices(circuit, group)):
+    found = string_devices(circuit, group) if group.kind == "res" else side_devices(circuit, group)
+    for (net, control), devices in zip(group.sides, found):
         area = moment_x = moment_y = 0
         for device in devices:
-            for polygon in area_shapes(l2n, device, terminal).each():
+            shapes = body_shapes(l2n, device) if group.kind == "res" else area_shapes(l2n, device, terminal)
+            for polygon in shapes.each():
                 twice, six_x, six_y = moments(polygon)
                 area, moment_x, moment_y = area + twice, moment_x + six_x, moment_y + six_y
         centroid = (round(fractions.Fraction(moment_x, 3 * area)), round(fractions.Fraction(moment_y, 3 * area)))
@@ -340,7 +413,8 @@ def main(argv=None):
                         help="folder holding CELL.gds of every listed cell")
     parser.add_argument("--gds", type=pathlib.Path, help="check one GDS file against --side and --ratio instead")
     parser.add_argument("--side", nargs=2, action="append", metavar=("NET", "CONTROL"),
-                        help="with --gds, twice: drain and gate nets, or emitter and base nets with --kind pnp")
+                        help="with --gds, twice: drain and gate nets, emitter and base nets with --kind pnp, or a "
+                        "string's first and last ends with --kind res")
     parser.add_argument("--ratio", nargs=2, type=int, default=(1, 1), metavar=("SIDE1", "SIDE2"))
     parser.add_argument("--kind", choices=KINDS, default="mos", help="with --gds, the devices matched")
     args = parser.parse_args(argv)
