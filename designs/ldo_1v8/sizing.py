@@ -164,6 +164,22 @@ def vth_matching(model, path=None):
     return float(match[1])
 
 
+def resistor_matching(path=None):
+    """The kit's res_xhigh_po body and poly-head matching constants: sigma = constant/sqrt(W L) and constant/sqrt(W)."""
+    path = path or PDK / "continuous" / "models_global.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizingError(f"res_xhigh_po: cannot read the matching constants in {path}: {error.strerror}") from None
+    found = []
+    for name in ("res_xhigh_po", "res_generic_po_head"):
+        match = re.search(rf"^\+\s*sw_mm_sky130_fd_pr__{name}\s*=\s*([-+0-9.eE]+)\s*(?:;|$)", text, re.M)
+        if not match:
+            raise SizingError(f"res_xhigh_po: no sw_mm_sky130_fd_pr__{name} matching constant in {path}")
+        found.append(float(match[1]))
+    return tuple(found)
+
+
 def pelgrom(constant, w, l, units):
     """Sigma of the threshold difference of two sides of units devices each, W and L in um."""
     return math.sqrt(2) * constant / math.sqrt(w * l * units)
@@ -904,6 +920,22 @@ class Design:
                             "sigma": pelgrom(constant, row["W"], row["L"], row["mult"])}
         return results
 
+    def ratio_mismatch(self):
+        """3-sigma bound on R2/R1 from its share of the mismatch line, and the kit's 3-sigma estimate, as fractions.
+
+        The heads of one segment share one random draw in the kit's model, so they add as one term."""
+        across = self.r2 / self.r1 * self.delta_veb[ROOM]
+        share = MISMATCH_LINE / math.sqrt(len(MISMATCH_TERMS))
+        body_constant, head_constant = resistor_matching()
+        row = self.parts["R1"]
+        body, heads = _resistor_parts(row["W"], row["L"], "typ", "tt")
+        segment = math.hypot(body * body_constant / math.sqrt(row["W"] * row["L"]),
+                             heads * head_constant / math.sqrt(row["W"])) / (body + heads)
+        counts = (row["segments"], self.parts["R2"]["segments"])
+        sigma = segment * math.sqrt(sum(1 / count for count in counts))
+        return {"across": across, "share": share, "limit": share / (self.gain * across), "segment": segment,
+                "kit": 3 * sigma}
+
     def pair_bench(self):
         """Bias of each pair in the offset bench: a fixed tail, drains held at the gates, the nfet body on VSS and
         the pfet well on the sources. The nfet source sits VCM - VGS above VSS, found by secant steps on VSB."""
@@ -990,6 +1022,8 @@ class Design:
         for key, offset in self.offsets().items():
             values.update({f"offset_gain_{key}": offset["gain"], f"offset_limit_{key}_mv": offset["limit"] * 1e3,
                            f"offset_sigma_{key}_mv": offset["sigma"] * 1e3})
+        ratio = self.ratio_mismatch()
+        values.update(ratio_limit_r2_r1_pct=ratio["limit"] * 100, ratio_kit_3sigma_r2_r1_pct=ratio["kit"] * 100)
         for key, bench in self.pair_bench().items():
             values.update({f"pair_{key}_tail_a": bench["tail"], f"pair_{key}_vcm_v": bench["vcm"],
                            f"window_pair_{key}_vgs_v": bench["vgs"], f"window_pair_{key}_vds_v": bench["vds"]})
@@ -1154,6 +1188,16 @@ def report(design):
         f"{constants[NFET] * 1e3:g} mV um ({NFET}) and {constants[PFET] * 1e3:g} mV um ({PFET}).",
         f"The three pairs together give {together * 1e3:.2f} mV at VOUT, "
         f"{(together / MISMATCH_LINE) ** 2 * 100:.0f} % of the line's power."]
+
+    ratio = d.ratio_mismatch()
+    lines += _table("R2/R1 MISMATCH, tt 27 C (%)", ("quantity", "3 sigma", "from"), [
+        ("bound from the budget", f"{ratio['limit'] * 100:.3f}",
+         f"{ratio['share'] * 1e3:.2f} mV over (1 + R5/R4) R2/R1 dVEB = {d.gain * ratio['across'] * 1e3:.0f} mV"),
+        ("kit estimate", f"{ratio['kit'] * 100:.3f}",
+         f"one segment {ratio['segment'] * 100:.3f} % 1 sigma, sqrt(1/{d.parts['R1']['segments']} + "
+         f"1/{d.parts['R2']['segments']}) for the ratio")])
+    if ratio["kit"] > ratio["limit"]:
+        lines.append("The kit's estimate is above the bound, so the R2/R1 term misses its share of the mismatch line.")
 
     lines += _table("CHECKS", ("check", "result", "figure"),
                     [(name, "pass" if ok else "FAIL", figure) for name, ok, figure in d.checks()])
