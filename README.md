@@ -94,6 +94,15 @@ The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its ta
 
 `medlane.devices.resistor` draws a res_xhigh_po segment in one of the kit's model widths, with contacted heads, and Magic extracts it as the modelled device with the drawn length. Long resistors are strings of equal segments with a dummy at each end, so their values come from the segment length and count that the kit's head and body formula gives (`designs/ldo_1v8/studies/resistor_check.txt` compares the extracted R4, R5, Rz and start-up string with hand values within 0.01 %). `res_r1r2` orders its segments ABBBBABBBBABABABABBBBABBBBA, which reads the same from both ends, so both strings' centroids fall on the row's centre. Its ratio over mismatch misses the share of the budget that the sizing code gives it (±0.797 % at 3σ against the kit's 0.909 %), because 5.73 µm is the widest model. The MIM arrays strap every unit's top plate through a met4 strip rather than a full plate, because Magic counts met4 over met3 as capacitance between the plates.
 
+| Cell | Area (µm²) |
+|---|---|
+| `res_r1r2` | 4793.5 |
+| `res_divider` | 4110.0 |
+| `res_rz` | 320.4 |
+| `res_startup` | 1541.3 |
+| `cap_cc_ea` | 62849 |
+| `cap_cc_a1` | 7836.7 |
+
 ### Centroid check
 
 `make check-centroid` runs `medlane.checks.centroid` on every cell listed in `medlane/checks/listed.py`. It extracts the thick-oxide MOS devices of the GDS with klayout.db's `LayoutToNetlist`, without combining fingers, groups them by drain and gate net, and fails when the two sides' gate-area centroids differ by more than 5 nm in x or y, or when their device counts or gate areas break the listed ratio (1:1 for the pairs, 1:4 for the mirrors, 1:48 for the PNP levels, whose emitters are grouped by area). In the hand-worked case of `tests/test_centroid.py`, side D1 has gates of 2 µm² centred at (500, 1000) nm and 1 µm² at (6500, 500) nm, so its centroid is (2500, 833) nm, and side D2 mirrors it at (7500, 833) nm. The check prints exactly these figures and fails on the 5000 nm in x. On the built cells every group passes with both centroids equal to the nm (for example `pair_a1` at (51595, 29215) nm).
