@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "build" / "benches" / "reg.spice"
 TILE = ROOT / "build" / "xschem" / "ldo_1v8.spice"
 SAMPLES = ROOT / "tests" / "cases" / "reg_wrong_roots.txt"
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+KIT = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
 

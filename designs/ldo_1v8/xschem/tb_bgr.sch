@@ -71,7 +71,6 @@ C {devices/code_shown.sym} -440 120 0 0 {name=CONTROL only_toplevel=true value="
 + v(xdut.r2_13)=\{ns_vref-(ns_vref-ns_e3)*13/19\} v(xdut.r2_14)=\{ns_vref-(ns_vref-ns_e3)*14/19\} v(xdut.r2_15)=\{ns_vref-(ns_vref-ns_e3)*15/19\}
 + v(xdut.r2_16)=\{ns_vref-(ns_vref-ns_e3)*16/19\} v(xdut.r2_17)=\{ns_vref-(ns_vref-ns_e3)*17/19\} v(xdut.r2_18)=\{ns_vref-(ns_vref-ns_e3)*18/19\}
 + v(xdut.rsu_1)=\{vdd*3/4\} v(xdut.rsu_2)=\{vdd*2/4\} v(xdut.rsu_3)=\{vdd*1/4\}
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 * With the default reltol VREF moved by 0.2 mV when the nodesets moved by 30 mV, so it is tightened.
 .options reltol=1e-6
 
@@ -175,3 +174,4 @@ let vref_spread_mv = 1000*(greatest - least)
 print cold_level room_level hot_level vref_spread_mv
 .endc
 "}
+C {sky130_fd_pr/corner.sym} -440 -480 0 0 {name=CORNER only_toplevel=true corner=tt}

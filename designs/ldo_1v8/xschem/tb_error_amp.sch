@@ -93,7 +93,6 @@ C {devices/code_shown.sym} -440 560 0 0 {name=CONTROL only_toplevel=true value="
 + v(ib1)=\{ns_nb\} v(ib2)=\{ns_ib2\} v(xdut.d1)=\{vdd-ns_d1\} v(xdut.n1)=\{vdd-ns_n1\} v(xdut.nz)=\{vdd-ns_n1\}
 + v(xdut.s1)=\{ns_s\} v(xdut.s2)=\{ns_s\} v(xdut.tail)=\{ns_tail\}
 .options itl1=1000 gminsteps=0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .control
 set num_threads=1
 
@@ -197,3 +196,4 @@ let biased = $biased
 print biased
 .endc
 "}
+C {sky130_fd_pr/corner.sym} -440 -480 0 0 {name=CORNER only_toplevel=true corner=tt}

@@ -62,7 +62,6 @@ C {devices/code_shown.sym} -440 120 0 0 {name=CONTROL only_toplevel=true value="
 + v(xdut.xbgr.r1_7)=\{ns_topb-(ns_topb-ns_e2)*7/8\}
 + v(xdut.xbgr.rsu_1)=\{vdd*3/4\} v(xdut.xbgr.rsu_2)=\{vdd*2/4\} v(xdut.xbgr.rsu_3)=\{vdd*1/4\}
 .options itl1=1000 gminsteps=0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .csparam mismatch_sample = \{MC_MM_SWITCH\}
 .csparam supply = \{vdd\}
 .control
@@ -189,3 +188,4 @@ let noise_1k_nv = 1e9 * \{$worst\}.density
 print noise_1k_nv
 .endc
 "}
+C {sky130_fd_pr/corner.sym} -440 -480 0 0 {name=CORNER only_toplevel=true corner=tt}
