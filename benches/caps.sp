@@ -1,7 +1,7 @@
 * Capacitance of the MIM arrays cap_cc_ea and cap_cc_a1 over that of the kit's cap_mim_m3_1 of the same W, L and MF
 * W, L and MF of error_amp CC and bgr CC in sizing.json
 .param w_ea=30 l_ea=30 mf_ea=66
-.param w_a1=20 l_a1=20 mf_a1=18
+.param w_a1=20 l_a1=20 mf_a1=19
 
 * Each top plate is driven by its own source with the bottom plate on ground, as is the kit device beside it.
 VEA ea 0 dc 0 ac 1

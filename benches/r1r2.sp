@@ -27,8 +27,9 @@ RTEMP temp 0 1meg
 set num_threads=1
 
 * WINDOWS
-* One segment of 5.73 x 7.01 um is 2.13 to 2.87 kohm over the kit's resistor corners with its heads (sizing.py
-* resistance), widened to 2.0 to 3.0 kohm. Each string must return its branch current through its far end.
+* One segment, two 5.73 x 14.11 um devices in parallel, is 2.13 to 2.88 kohm over the kit's resistor corners with
+* its heads (sizing.py resistance), widened to 2.0 to 3.0 kohm. Each string must return its branch current through
+* its far end.
 let segment_lo = 2000
 let segment_hi = 3000
 let current_window = 0.001

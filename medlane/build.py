@@ -71,14 +71,14 @@ def sized_ratio(name, sizing=SIZING):
         parts = [devices[key] for key in sorted(devices) if re.fullmatch(rf"{label}[A-Z]", key)]
         if not parts or any(key not in part for part in parts for key in ("model", "W", "L")):
             raise ValueError(f"{name}: {block} {label} needs segments {label}A, {label}B ... with model, W and L in {sizing}")
-        sizes |= {(part["model"], part["W"], part["L"]) for part in parts}
+        sizes |= {(part["model"], part["W"], part["L"], part.get("mult", 1)) for part in parts}
         strings.append((label, len(parts), first, last))
     if len(sizes) != 1:
         raise ValueError(f"{name}: the segments of {' and '.join(label for label, *_ in ends)} differ in size")
-    model, width, length = sizes.pop()
+    model, width, length, parallel = sizes.pop()
     if not model.startswith("res_xhigh_po_"):
         raise ValueError(f"{name}: {model} is not a res_xhigh_po segment")
-    return blocks.resistor_array(width, length, strings, name=name)
+    return blocks.resistor_array(width, length, strings, name=name, parallel=parallel)
 
 
 # FOLDED RESISTORS

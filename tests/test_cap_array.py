@@ -26,8 +26,8 @@ NAMES = [*(f"{kind}_{array}_pf" for kind in ("cap", "kit") for array in ARRAYS),
          *(f"phase_{which}{array}_deg" for array in ARRAYS for which in ("", "kit_")),
          *(f"density_kit_{array}" for array in ARRAYS), *(f"measured_{array}" for array in ARRAYS),
          *(f"ratio_{array}" for array in ARRAYS)]
-# Stand-in kit devices at 2.0 fF/um2: 66 x 900 um2 and 18 x 400 um2
-KIT_PF = {"ea": 118.8, "a1": 14.4}
+# Stand-in kit devices at 2.0 fF/um2: 66 x 900 um2 and 19 x 400 um2
+KIT_PF = {"ea": 118.8, "a1": 15.2}
 EXACT = 1e-6
 
 # (units, w, l, columns)
@@ -144,7 +144,7 @@ def test_unknown_kit_names_the_kit():
 
 
 # SIZED CELLS
-@pytest.mark.parametrize("name, units, side", [("cap_cc_ea", 66, 30000), ("cap_cc_a1", 18, 20000)])
+@pytest.mark.parametrize("name, units, side", [("cap_cc_ea", 66, 30000), ("cap_cc_a1", 19, 20000)])
 def test_sized_cells_follow_sizing(name, units, side):
     cell = build.sized_cap(name)
     assert cell.name == name and cell.info["units"] == units

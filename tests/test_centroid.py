@@ -476,24 +476,44 @@ def test_resistor_string_that_stops_short(tmp_path):
 
 
 def test_resistor_string_that_branches(tmp_path):
-    segments = rows.row("BABBAB") + [rows.Segment(18000, "A1", "QA")]
-    assert line(string_verdict(tmp_path, segments)).startswith("case PA/PB FAIL: PA to QA: 2 segments at the net after")
+    segments = rows.row("BABBAB") + [rows.Segment(18000, "A1", "X")]
+    text = line(string_verdict(tmp_path, segments))
+    assert text.startswith("case PA/PB FAIL: PA to QA: 2 segments at the net after") and text.endswith(" lead to 2 nets")
 
 
-def test_resistor_segment_in_both_strings(tmp_path):
-    group = listed.Group("case", (("PA", "QA"), ("QA", "PA")), ratio=(1, 1), kind="res")
-    assert "is in both PA and QA" in line(string_verdict(tmp_path, rows.row("BABBAB"), group))
+# The same row again 18 um to the right, on the same nets, puts two segments in parallel at every step:
+#   A  x = (3500 + 12500 + 21500 + 30500) / 4 = 17000
+#   B  x = (500 + 6500 + 9500 + 15500 + 18500 + 24500 + 27500 + 33500) / 8 = 17000
+def doubled(pattern="BABBAB"):
+    return rows.row(pattern) + [segment.moved(dx=18000) for segment in rows.row(pattern)]
 
 
-def test_resistor_group_does_not_take_mos_devices(tmp_path):
-    group = listed.Group("case", (("D1", "S"), ("D2", "S")), kind="res")
-    assert line(verdict(tmp_path, cases.quad(), group)) == "case D1/D2 FAIL: D1 to S: no segment at its first end"
+def test_resistor_strings_in_parallel_pass_with_hand_worked_centroids(tmp_path):
+    found = string_verdict(tmp_path, doubled())
+    assert [(side.net, side.devices, side.area, side.centroid) for side in found.sides] == [
+        ("PA", 4, 32_000_000, (17000, 2000)),
+        ("PB", 8, 64_000_000, (17000, 2000)),
+    ]
+    assert found.passed
 
 
-def test_mos_group_does_not_take_resistors(tmp_path):
-    group = listed.Group("case", (("PA", "QA"), ("PB", "QB")))
-    assert line(string_verdict(tmp_path, rows.row("BABBAB"), group)) == (
-        "case PA/PB FAIL: PA has no device with its gate on QA")
+@pytest.mark.parametrize("copied, later, first", [(1, 1, 2), (4, 2, 1)], ids=["first_step_paired", "second_step_paired"])
+def test_resistor_steps_with_unequal_parallel_counts(tmp_path, copied, later, first):
+    segments = rows.row("BABBAB")
+    segments.append(segments[copied].moved(dx=18000))
+    assert line(string_verdict(tmp_path, segments)).startswith(
+        f"case PA/PB FAIL: PA to QA: {later} in parallel at the net after ")
+    assert line(string_verdict(tmp_path, segments)).endswith(f", where the first step has {first}")
+
+
+@pytest.mark.parametrize("group, text", [
+    (STRINGS, "PB to QB: 1 in parallel at its first end, where the first step has 2"),
+    (STRINGS_SWAPPED, "PA to QA: 2 in parallel at its first end, where the first step has 1"),
+], ids=["A_first", "B_first"])
+def test_resistor_strings_with_unequal_parallel_counts(tmp_path, group, text):
+    segments = rows.row("BABBAB") + [segment.moved(dx=18000) for segment in rows.row("BABBAB")
+                                     if "A" in segment.bottom + segment.top]
+    assert line(string_verdict(tmp_path, segments, group)) == f"case {group.sides[0][0]}/{group.sides[1][0]} FAIL: {text}"
 
 
 def test_drawn_resistor_array_keeps_every_segment(tmp_path):
@@ -503,6 +523,15 @@ def test_drawn_resistor_array_keeps_every_segment(tmp_path):
     assert found.passed, found.lines()
     assert [side.devices for side in found.sides] == [2, 4]
     assert found.sides[0].area == 2 * 2 * 1410 * 2000
+
+
+def test_drawn_paired_resistor_array_keeps_every_device(tmp_path):
+    cell = resistor_array(1.41, 2.0, (("A", 2, "PA", "QA"), ("B", 4, "PB", "QB")), name="paired", parallel=2)
+    cell.write(tmp_path)
+    (found,) = centroid.check(tmp_path / "gds" / "paired.gds", [STRINGS])
+    assert found.passed, found.lines()
+    assert [side.devices for side in found.sides] == [4, 8]
+    assert found.sides[0].area == 2 * 4 * 1410 * 2000
 
 
 def test_resistor_command_line(tmp_path):

@@ -33,7 +33,7 @@ ZERO_UP = 1100.0         # 20 mA the greater
 # of 20.06 mA and 60 uA the VSG is standin_pass_vsg + 0.1 ln(20.06) and + 0.1 ln(0.06).
 PASS_FULL = 0.1 * math.log(20.06)
 PASS_NONE = 0.1 * math.log(0.06)
-# IB1 is a quarter of VT ln(2304)/8 over the stand-in's R1 segment of 20025.5/8 ohm
+# IB1 is a quarter of VT ln(2304)/8 over the stand-in's R1 position, two 5006.375 ohm devices in parallel
 BIAS = {27: 2.50002, 125: 3.31631}
 RELATIVE = 2e-3
 STEP = 0.0005

@@ -242,26 +242,36 @@ def r1r2():
 
 def test_drawn_array_has_every_segment_in_its_slot(r1r2):
     lines = [line.split() for line in r1r2.lines]
-    assert len(lines) == 29
-    assert sum(words[0].startswith("XR1") for words in lines) == 8
-    assert sum(words[0].startswith("XR2") for words in lines) == 19
-    assert [words[1:4] for words in lines if words[0].startswith("XD")] == [["VSS", "VSS", "VSS"]] * 2
+    assert len(lines) == 58
+    assert sum(words[0].startswith("XR1") for words in lines) == 16
+    assert sum(words[0].startswith("XR2") for words in lines) == 38
+    assert [words[1:4] for words in lines if words[0].startswith("XD")] == [["VSS", "VSS", "VSS"]] * 4
     assert not any("m=" in word.lower() for words in lines for word in words)
-    assert r1r2.info["row"] == arrangement(8, 19)
-    pitch = r1r2.info["pitch"]
+    assert r1r2.info["row"] == arrangement(8, 19) and r1r2.info["parallel"] == 2
+    pitch, length = r1r2.info["pitch"], r1r2.info["l"]
     for label, which in (("R1", 0), ("R2", 1)):
-        lefts = [box.left for box in r1r2.info["bodies"][label]]
-        assert lefts == [index * pitch for index, role in enumerate(r1r2.info["row"]) if role == which]
+        boxes = r1r2.info["bodies"][label]
+        slots = [index * pitch for index, role in enumerate(r1r2.info["row"]) if role == which]
+        assert [box.left for box in boxes] == [left for left in slots for _ in (0, 1)]
+        assert {box.bottom for box in boxes[::2]} == {0} and len({box.bottom for box in boxes[1::2]}) == 1
+        assert all(box.height() == length for box in boxes)
 
 
-def test_drawn_array_strings_follow_the_schematic_nets(r1r2):
-    nets = {words[0]: set(words[1:3]) for words in (line.split() for line in r1r2.lines)}
-    assert nets["XR1A"] == {"TOPB", "R1_1"} and nets["XR1H"] == {"R1_7", "E2"}
-    assert nets["XR2A"] == {"VREF", "R2_1"} and nets["XR2S"] == {"R2_18", "E3"}
+def test_drawn_array_positions_are_parallel_pairs_on_the_schematic_nets(r1r2):
+    nets = {words[0]: tuple(words[1:4]) for words in (line.split() for line in r1r2.lines)}
+    for label, count in (("R1", 8), ("R2", 19)):
+        for k in range(count):
+            first, second = (nets[f"X{label}{chr(ord('A') + k)}_{copy}"] for copy in (1, 2))
+            assert first == second
+
+    def ends(name):
+        return set(nets[name][:2])
+
+    assert ends("XR1A_1") == {"TOPB", "R1_1"} and ends("XR1H_1") == {"R1_7", "E2"}
+    assert ends("XR2A_1") == {"VREF", "R2_1"} and ends("XR2S_1") == {"R2_18", "E3"}
     for label, count in (("R1", 8), ("R2", 19)):
         for k in range(1, count - 1):
-            letter = chr(ord("A") + k)
-            assert nets[f"X{label}{letter}"] == {f"{label}_{k}", f"{label}_{k + 1}"}
+            assert ends(f"X{label}{chr(ord('A') + k)}_1") == {f"{label}_{k}", f"{label}_{k + 1}"}
 
 
 def test_drawn_array_centroids_coincide_in_whole_nanometres(r1r2):
@@ -291,9 +301,21 @@ def test_a_width_without_a_model_is_refused():
         resistor_array(3.0, 7.01, (("R1", 2, "A", "B"), ("R2", 4, "C", "D")))
 
 
-def test_unequal_segments_in_sizing_are_refused(tmp_path):
+@pytest.mark.parametrize("strings, parallel, named", [
+    ((("R1", 8, "A", "B"), ("R2", 19, "C", "D")), 3, "parallel"),
+    ((("R1", 8, "A", "B"), ("R2", 19, "C", "D")), 0, "parallel"),
+    ((("R1", 8, "A", "B"),), 2, "parallel"),
+    ((("R1", 1, "A", "B"), ("R2", 4, "C", "D")), 2, "strings"),
+], ids=["three", "zero", "folded", "single_segment"])
+def test_bad_parallel_counts_are_refused_by_name(strings, parallel, named):
+    with pytest.raises(SizeError, match=f"^{named}: "):
+        resistor_array(5.73, 14.11, strings, parallel=parallel)
+
+
+@pytest.mark.parametrize("key, value", [("L", 7.5), ("mult", 1)])
+def test_unequal_segments_in_sizing_are_refused(tmp_path, key, value):
     found = sizing()
-    found["devices"]["bgr"]["R2C"] = dict(found["devices"]["bgr"]["R2C"], L=7.5)
+    found["devices"]["bgr"]["R2C"] = dict(found["devices"]["bgr"]["R2C"], **{key: value})
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps(found))
     with pytest.raises(ValueError, match="differ in size"):
@@ -306,12 +328,21 @@ import sizing as sized  # noqa: E402
 
 
 def test_kit_estimate_against_a_hand_value():
-    # body 2000 (7.01 - 0.0592) / 5.674 = 2450.1 ohm at 4.64 % / sqrt(5.73 x 7.01) = 0.7321 %,
-    # heads 2 x 188.2 / 7.084 = 53.13 ohm at 6.3 % / sqrt(5.73) = 2.632 %: one segment 0.7188 %,
-    # ratio 3 x 0.7188 % x sqrt(1/8 + 1/19) = 0.9088 %
+    # two devices in parallel: body 2000 (14.11 - 0.0592) / 5.674 = 4952.7 ohm at 4.64 % / sqrt(5.73 x 14.11 x 2)
+    # = 0.3649 %, heads 2 x 188.2 / 7.084 = 53.13 ohm at 6.3 % / sqrt(5.73 x 2) = 1.861 %: one segment
+    # hypot(18.073, 0.989) / 5005.8 ohm = 0.3616 %, ratio 3 x 0.3616 % x sqrt(1/8 + 1/19) = 0.4570 %
     ratio = sized.Design().ratio_mismatch()
-    assert ratio["segment"] == pytest.approx(0.007188, rel=1e-3)
-    assert ratio["kit"] == pytest.approx(0.009088, rel=1e-3)
+    assert ratio["segment"] == pytest.approx(0.003616, rel=1e-3)
+    assert ratio["kit"] == pytest.approx(0.004570, rel=1e-3)
+
+
+def test_kit_estimate_halves_with_four_times_the_area():
+    design = sized.Design()
+    paired = design.ratio_mismatch()
+    design.parts["R1"] = dict(design.parts["R1"], mult=1, L=7.01)
+    single = design.ratio_mismatch()
+    assert single["kit"] == pytest.approx(0.009088, rel=1e-3)
+    assert paired["kit"] / single["kit"] == pytest.approx(0.503, abs=0.002)
 
 
 def test_bound_against_a_hand_value():

@@ -73,6 +73,25 @@ def test_a_resistor_width_without_a_kit_model_is_refused():
         sizing.derive(bgr, amp, ldo)
 
 
+@pytest.mark.parametrize("value", [0, 1.5])
+def test_a_resistor_mult_that_is_not_a_whole_count_is_refused(value):
+    bgr, amp, ldo = tables()
+    bgr["devices"]["R1"]["mult"] = value
+    with pytest.raises(sizing.SizingError, match="bgr R1 mult"):
+        sizing.derive(bgr, amp, ldo)
+
+
+def test_r1_and_r2_segments_are_two_devices_in_parallel(design):
+    # VT ln(48 x 48) / 10 uA = 20.025 kohm in 8 segments, each two devices of 5.006 kohm
+    r1, r2 = design.parts["R1"], design.parts["R2"]
+    assert r1["mult"] == r2["mult"] == 2 and r1["L"] == r2["L"]
+    device = sizing.resistance(r1["W"], r1["L"])
+    assert device == pytest.approx(2 * BOLTZMANN_T / 1.602176634e-19 * math.log(48 * 48) / 10e-6 / 8, rel=2e-4)
+    assert design.r1 == pytest.approx(8 * device / 2, rel=1e-9)
+    blocks = design.devices()["bgr"]
+    assert {blocks[f"R2{letter}"]["mult"] for letter in "ABCDEFGHIJKLMNOPQRS"} == {2}
+
+
 def test_an_m_of_0_is_refused_by_the_area_saving():
     with pytest.raises(sizing.SizingError, match="M1"):
         sizing.area_saving(0, 100)

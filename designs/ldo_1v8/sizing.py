@@ -38,7 +38,7 @@ BGR = {
         "Q4": {"model": PNP, "reason": "lower level, unit side, base and collector on VSS"},
         "Q5": {"model": PNP, "reason": "lower level, M2 units"},
         "Q3": {"model": PNP, "reason": "VEB3 below R2; one unit, whose flatter VEB3 needs the least R2/R1"},
-        "R1": {"W": 5.73, "reason": "I = VT ln(M1 M2)/R1, in unit segments; wide for matching"},
+        "R1": {"W": 5.73, "mult": 2, "reason": "I = VT ln(M1 M2)/R1, in unit segments; wide, two in parallel for matching"},
         "R2": {"W": 5.73, "reason": "R1's segment repeated, so R2/R1 is a count and holds over corners"},
         "MPQ1": {"model": PFET, "W": 16.0, "L": 20.0, "reason": "copy into Q1; long L for a low relative current noise"},
         "MPQ4": {"model": PFET, "W": 16.0, "L": 20.0, "reason": "copy into Q4"},
@@ -300,6 +300,7 @@ def check_inputs(bgr, amp, ldo):
             elif "model" not in row:
                 resistor_model(row.get("W"), f"{label} {name} W", row.get("family", "xhigh_po"))
                 _count(row.get("segments", 1), f"{label} {name} segments")
+                _count(row.get("mult", 1), f"{label} {name} mult")
             elif row["model"] == MIM:
                 for key in ("W", "L"):
                     _positive(row.get(key), f"{label} {name} {key}")
@@ -583,7 +584,8 @@ def derive(bgr, amp, ldo):
     links["MN8"]["mult"] = _ratio(amp["second_stage"], amp["ib1"], "error_amp second_stage over ib1") * links["MN6"]["mult"]
 
     r1 = thermal_voltage(ROOM) * math.log(bgr["m1"] * bgr["m2"]) / bgr["current"]
-    parts["R1"].update(L=resistor_length(parts["R1"]["W"], r1 / bgr["r1_units"], "bgr R1"), segments=bgr["r1_units"])
+    parallel = parts["R1"].get("mult", 1)
+    parts["R1"].update(L=resistor_length(parts["R1"]["W"], r1 * parallel / bgr["r1_units"], "bgr R1"), segments=bgr["r1_units"])
     parts["RSU"]["L"] = resistor_length(parts["RSU"]["W"], bgr["startup_resistor"] / parts["RSU"]["segments"], "bgr RSU")
     links["RZ"]["L"] = resistor_length(links["RZ"]["W"], amp["rz"], "error_amp RZ")
     unit = mim_capacitance(links["CC"]["W"], links["CC"]["L"], 1)
@@ -593,11 +595,12 @@ def derive(bgr, amp, ldo):
 
 def _resistor(row, corner, temp=None):
     process, passives, _ = CORNERS[corner]
-    return row.get("segments", 1) * resistance(row["W"], row["L"], passives, process, temp, row.get("family", "xhigh_po"))
+    value = resistance(row["W"], row["L"], passives, process, temp, row.get("family", "xhigh_po"))
+    return row.get("segments", 1) * value / row.get("mult", 1)
 
 
 def _resistor_capacitance(row, corner):
-    return row.get("segments", 1) * resistor_capacitance(row["W"], row["L"], CORNERS[corner][1])
+    return row.get("segments", 1) * row.get("mult", 1) * resistor_capacitance(row["W"], row["L"], CORNERS[corner][1])
 
 
 def _mim(row, corner="tt"):
@@ -685,7 +688,8 @@ class Design:
         self.delta_slope = (delta[TEMPERATURES[-1]] - delta[TEMPERATURES[0]]) / span
         self.r2_over_r1 = -self.veb3_slope / self.delta_slope
         units = self.bgr["r1_units"]
-        self.parts["R2"].update(L=self.parts["R1"]["L"], segments=max(1, round(self.r2_over_r1 * units)))
+        self.parts["R2"].update(L=self.parts["R1"]["L"], mult=self.parts["R1"].get("mult", 1),
+                                segments=max(1, round(self.r2_over_r1 * units)))
         if self.parts["R2"]["W"] != self.parts["R1"]["W"]:
             raise SizingError("bgr R2 W must equal R1 W, because R2 repeats R1's segment")
         self.r1, self.r2 = _resistor(self.parts["R1"], "tt"), _resistor(self.parts["R2"], "tt")
@@ -923,14 +927,16 @@ class Design:
     def ratio_mismatch(self):
         """3-sigma bound on R2/R1 from its share of the mismatch line, and the kit's 3-sigma estimate, as fractions.
 
-        The heads of one segment share one random draw in the kit's model, so they add as one term."""
+        The heads of one segment share one random draw in the kit's model, so they add as one term. A segment of
+        mult parallel devices averages mult independent draws."""
         across = self.r2 / self.r1 * self.delta_veb[ROOM]
         share = MISMATCH_LINE / math.sqrt(len(MISMATCH_TERMS))
         body_constant, head_constant = resistor_matching()
         row = self.parts["R1"]
         body, heads = _resistor_parts(row["W"], row["L"], "typ", "tt")
-        segment = math.hypot(body * body_constant / math.sqrt(row["W"] * row["L"]),
-                             heads * head_constant / math.sqrt(row["W"])) / (body + heads)
+        parallel = row.get("mult", 1)
+        segment = math.hypot(body * body_constant / math.sqrt(row["W"] * row["L"] * parallel),
+                             heads * head_constant / math.sqrt(row["W"] * parallel)) / (body + heads)
         counts = (row["segments"], self.parts["R2"]["segments"])
         sigma = segment * math.sqrt(sum(1 / count for count in counts))
         return {"across": across, "share": share, "limit": share / (self.gain * across), "segment": segment,
@@ -1053,7 +1059,8 @@ def _device(name, row):
     if row.get("model") == MIM:
         return {"model": MIM, "W": row["W"], "L": row["L"], "MF": row["MF"]}
     if "model" not in row:
-        return {"model": resistor_model(row["W"], name, row.get("family", "xhigh_po")), "W": row["W"], "L": row["L"], "mult": 1}
+        return {"model": resistor_model(row["W"], name, row.get("family", "xhigh_po")), "W": row["W"], "L": row["L"],
+                "mult": row.get("mult", 1)}
     return {"model": row["model"], "W": row["W"], "L": row["L"], "nf": 1, "mult": row["mult"]}
 
 
@@ -1084,7 +1091,7 @@ def _sizes(device):
     if device["model"] == MIM:
         return f"W={device['W']:g} L={device['L']:g} MF={device['MF']}"
     if "nf" not in device:
-        return f"L={device['L']:g}"
+        return f"L={device['L']:g}" + (f" mult={device['mult']}" if device["mult"] > 1 else "")
     return f"W={device['W']:g} L={device['L']:g} mult={device['mult']}"
 
 
@@ -1194,7 +1201,8 @@ def report(design):
         ("bound from the budget", f"{ratio['limit'] * 100:.3f}",
          f"{ratio['share'] * 1e3:.2f} mV over (1 + R5/R4) R2/R1 dVEB = {d.gain * ratio['across'] * 1e3:.0f} mV"),
         ("kit estimate", f"{ratio['kit'] * 100:.3f}",
-         f"one segment {ratio['segment'] * 100:.3f} % 1 sigma, sqrt(1/{d.parts['R1']['segments']} + "
+         f"one segment of mult={d.parts['R1'].get('mult', 1)} {ratio['segment'] * 100:.3f} % 1 sigma, "
+         f"sqrt(1/{d.parts['R1']['segments']} + "
          f"1/{d.parts['R2']['segments']}) for the ratio")])
     if ratio["kit"] > ratio["limit"]:
         lines.append("The kit's estimate is above the bound, so the R2/R1 term misses its share of the mismatch line.")

@@ -267,6 +267,134 @@ def _interleaved(w, l, strings, name, rail, kit):
     return cell
 
 
+# PAIRED ROWS
+# Each segment of a string is two devices in parallel, one in each of two rows that mirror each other about the
+# channel between them. Both rows hold the interleaved order, so each string's centroid stays at the row's centre in
+# x and at the middle channel in y.
+TIE = 1000                   # met3 tie joining a net's two outer tracks
+
+
+def _paired(w, l, strings, name, rail, kit):
+    tech = techfile.load(kit)
+    (first_label, first, *_), (second_label, second, *_) = strings
+    require(min(first, second) >= 2, "strings", "two rows need at least two segments in each string")
+    row = arrangement(first, second)
+    segment = resistor(w, l, kit=kit)
+    width, length, pitch, head = (segment.info[key] for key in ("w", "l", "pitch", "head"))
+    ends = [(label, first_end, last_end) for label, _, first_end, last_end in strings]
+    cell = Cell(name, tech, pins=[net for _, first_end, last_end in ends for net in (first_end, last_end)] + [rail])
+    named = _names(strings)
+    step = TRACK + TRACK_GAP
+    channel = TRACK_GAP + 3 * step
+    mirror = 2 * length + 2 * head + channel          # row 2 is placed mirrored at this height
+    right = (len(row) - 1) * pitch + width
+    polys = [db.Box(0, -head, right, length + head), db.Box(0, mirror - length - head, right, mirror + head)]
+
+    # SEGMENTS
+    # Bottom heads (N) face the outer channels and top heads (P) the middle one, in both rows.
+    slots = [[index for index, role in enumerate(row) if role == which] for which in (0, 1)]
+    for index in range(len(row)):
+        cell.place(segment, index * pitch, 0)
+        cell.place(segment, index * pitch, mirror, mirror_x=True)
+    cell.lines.extend(f"XD{number} {rail} {rail} {rail} {segment.name}" for number in range(4))
+    for which in (0, 1):
+        for k, (instance, enter, leave) in enumerate(named[which]):
+            bottom, top = (enter, leave) if k % 2 == 0 else (leave, enter)
+            for copy in (1, 2):
+                cell.lines.append(f"{instance}_{copy} {top} {bottom} {rail} {segment.name}")
+
+    # TRACKS
+    # The middle channel holds the first string's track, a pad row and the second string's track; each outer
+    # channel holds the two tracks and a pad row outside them. A met1 bar joins the two top heads of every slot.
+    def band(where, number):
+        if where == "middle":
+            bottom = length + head + TRACK_GAP + number * step
+        elif where == "bottom":
+            bottom = -head - TRACK_GAP - number * step - TRACK
+        else:
+            bottom = mirror + head + TRACK_GAP + number * step
+        return bottom, bottom + TRACK
+
+    def pad(slot, where, number):
+        low, high = band(where, number)
+        x = slot * pitch
+        if where == "bottom":
+            cell.box("met1", x, low, x + width, -head)
+        elif where == "top":
+            cell.box("met1", x, mirror + head, x + width, high)
+        return db.Box(x, low, x + width, high)
+
+    def tie(slot, low, high):
+        centre = slot * pitch + width // 2
+        cell.box("met3", centre - TIE // 2, low.bottom, centre + TIE // 2, high.top)
+
+    for index in range(len(row)):
+        cell.box("met1", index * pitch, length + head, index * pitch + width, mirror - length - head)
+    for which in (0, 1):
+        places = slots[which]
+        for k in range(len(places) - 1):
+            if k % 2 == 0:
+                number = 0 if which == 0 else 2
+                left, right_pad = pad(places[k], "middle", number), pad(places[k + 1], "middle", number)
+                for box in (left, right_pad):
+                    via_stack(cell, box, "met1", "met2")
+                cell.box("met2", left.left, left.bottom, right_pad.right, right_pad.top)
+                continue
+            landings = []
+            for where in ("bottom", "top"):
+                left, right_pad = pad(places[k], where, which), pad(places[k + 1], where, which)
+                for box in (left, right_pad):
+                    via_stack(cell, box, "met1", "met2")
+                cell.box("met2", left.left, left.bottom, right_pad.right, right_pad.top)
+                via_stack(cell, left, "met2", "met3")
+                landings.append(left)
+            tie(places[k], *landings)
+
+    # PORTS
+    # Every port sits in the bottom pad row; an end on the top heads climbs from the middle pad row on met3.
+    for which, (_, first_end, last_end) in enumerate(ends):
+        places = slots[which]
+        last_side = "N" if len(places) % 2 == 0 else "P"
+        for slot, side, net in ((places[0], "N", first_end), (places[-1], last_side, last_end)):
+            if side == "N":
+                port = pad(slot, "bottom", 2)
+                via_stack(cell, port, "met1", "met2")
+                upper = pad(slot, "top", 2)
+                via_stack(cell, upper, "met1", "met3")
+            else:
+                low, high = band("bottom", 2)
+                port = cell.box("met2", slot * pitch, low, slot * pitch + width, high)
+                upper = pad(slot, "middle", 1)
+                via_stack(cell, upper, "met1", "met3")
+            via_stack(cell, port, "met2", "met3")
+            tie(slot, port, upper)
+            cell.add_port(net, "met2", port)
+
+    # DUMMIES AND RING
+    low, _ = band("bottom", 2)
+    _, high = band("top", 2)
+    inner = db.Box(-RING_CLEARANCE, low - RING_CLEARANCE, right + RING_CLEARANCE, high + RING_CLEARANCE)
+    reach = bipolar.M1_INSET + bipolar.TAP // 2
+    for slot in (0, len(row) - 1):
+        x = slot * pitch
+        cell.box("met1", x, inner.bottom - reach, x + width, -head)
+        cell.box("met1", x, mirror + head, x + width, inner.top + reach)
+        side = (inner.left - reach, x) if slot == 0 else (x + width, inner.right + reach)
+        cell.box("met1", side[0], length + head, side[1], mirror - length - head)
+    for poly in polys:
+        _row_implants(cell, poly, tech)
+    cell.add_port(rail, "met1", _ring(cell, inner, tech))
+
+    bodies = {}
+    for which, label in ((0, first_label), (1, second_label)):
+        bodies[label] = [db.Box(slot * pitch, bottom, slot * pitch + width, bottom + length)
+                         for slot in slots[which] for bottom in (0, mirror - length)]
+    cell.info.update(row=row, segment=segment.name, model=segment.info["model"], w=width, l=length, pitch=pitch,
+                     strings={label: count for label, count, *_ in strings}, bodies=bodies, parallel=2,
+                     centroids={label: centroid(boxes) for label, boxes in bodies.items()}, rail=rail)
+    return cell
+
+
 def centroid(boxes):
     """Area centroid (x, y) of equal or unequal boxes, as exact fractions of a nanometre."""
     area = sum(box.width() * box.height() for box in boxes)
@@ -287,14 +415,15 @@ def check_strings(strings):
     require(len({item[0] for item in strings}) == len(strings), "strings", "two strings share a name")
 
 
-def resistor_array(w, l, strings, name=None, rail="VSS", kit="sky130"):
+def resistor_array(w, l, strings, name=None, rail="VSS", kit="sky130", parallel=1):
     """Series strings of equal segments of w x l um, a dummy segment at each end of the row tied to rail, in a p+
     ring on rail.
 
     strings holds (name, count, first end, last end) for each string; its inner nets are name_1, name_2 and so on
     and its segments Xname A, B, C. One string is folded; two are interleaved in one row so that their centroids
-    coincide. Ports: the strings' ends, on met2 in an interleaved row and on met1 in a folded one, and the rail on
-    the ring's met1."""
+    coincide. With parallel = 2, two interleaved strings have each segment as two devices in parallel, in two
+    mirrored rows. Ports: the strings' ends, on met2 in an interleaved row and on met1 in a folded one, and the rail
+    on the ring's met1."""
     # A folded string may carry a fifth item, its taps, and may start or end on the rail
     folded = isinstance(strings, (list, tuple)) and len(strings) == 1 and isinstance(strings[0], (list, tuple))
     check_strings([item[:4] for item in strings] if folded else strings)
@@ -303,6 +432,9 @@ def resistor_array(w, l, strings, name=None, rail="VSS", kit="sky130"):
             f"{rail} is also a string's end")
     nm(w, "w")
     nm(l, "l")
-    draw = _folded if folded else _interleaved
+    require(parallel in (1, 2), "parallel", f"{parallel!r} is not 1 or 2 devices a segment")
+    require(parallel == 1 or (not folded and len(strings) == 2), "parallel",
+            "two devices a segment are drawn for two interleaved strings only")
+    draw = _folded if folded else (_paired if parallel == 2 else _interleaved)
     default = "res_" + "_".join(f"{item[0].lower()}x{item[1]}" for item in strings)
     return draw(w, l, tuple(tuple(item) for item in strings), name or default, rail, kit)

@@ -264,32 +264,47 @@ def labelled(named, name):
 
 
 def string_devices(circuit, group):
-    """The segments of each string, followed from its first end through nets that join exactly two segments to its
-    last end. A branch, a shorted segment or a string that stops short cannot be judged."""
+    """The segments of each string, followed from its first end to its last. A step takes every segment on the net
+    that is not the one behind it, and these must all lead to one next net: one segment, or several in parallel,
+    with the same count at every step of both strings. A branch, a shorted segment or a string that stops short
+    cannot be judged."""
     named = nets_by_name(circuit)
     ends = [(labelled(named, first), labelled(named, last)) for first, last in group.sides]
     taken = {}
     members = []
+    parallel = None
     for (first, last), (start, stop) in zip(group.sides, ends):
-        devices, net, came = [], start, None
+        devices, net, behind = [], start, set()
         while net.cluster_id != stop.cluster_id:
-            onward = [reference.device() for reference in net.each_terminal()
-                      if reference.device().device_class().name == RESISTOR
-                      and (came is None or reference.device().id() != came.id())]
-            where = "its first end" if came is None else f"the net after {came.expanded_name()}"
-            if len(onward) != 1:
-                fault = "no segment" if not onward else f"{len(onward)} segments"
-                raise CentroidError(f"{first} to {last}: {fault} at {where}")
-            device = onward[0]
-            terminals = [device.net_for_terminal(device.device_class().terminal_id(name)) for name in "AB"]
-            if any(other is None for other in terminals) or terminals[0].cluster_id == terminals[1].cluster_id:
-                raise CentroidError(f"{first} to {last}: segment {device.expanded_name()} is shorted or open")
-            if device.id() in taken:
-                raise CentroidError(f"segment {device.expanded_name()} is in both {taken[device.id()]} and {first}")
-            taken[device.id()] = first
-            devices.append(device)
-            net = terminals[1] if terminals[0].cluster_id == net.cluster_id else terminals[0]
-            came = device
+            onward = {}
+            for reference in net.each_terminal():
+                device = reference.device()
+                if device.device_class().name == RESISTOR and device.id() not in behind:
+                    onward[device.id()] = device
+            where = "its first end" if not devices else f"the net after {devices[-1].expanded_name()}"
+            if not onward:
+                raise CentroidError(f"{first} to {last}: no segment at {where}")
+            nexts = {}
+            for device in onward.values():
+                terminals = [device.net_for_terminal(device.device_class().terminal_id(name)) for name in "AB"]
+                if any(other is None for other in terminals) or terminals[0].cluster_id == terminals[1].cluster_id:
+                    raise CentroidError(f"{first} to {last}: segment {device.expanded_name()} is shorted or open")
+                far = terminals[1] if terminals[0].cluster_id == net.cluster_id else terminals[0]
+                nexts[far.cluster_id] = far
+                if device.id() in taken:
+                    raise CentroidError(f"segment {device.expanded_name()} is in both {taken[device.id()]} and {first}")
+                taken[device.id()] = first
+            if len(nexts) > 1:
+                raise CentroidError(f"{first} to {last}: {len(onward)} segments at {where} lead to {len(nexts)} nets")
+            if parallel is None:
+                parallel = len(onward)
+            elif len(onward) != parallel:
+                raise CentroidError(f"{first} to {last}: {len(onward)} in parallel at {where}, "
+                                    f"where the first step has {parallel}")
+            step = sorted(onward.values(), key=lambda device: device.id())
+            devices.extend(step)
+            behind = set(onward)
+            (net,) = nexts.values()
         if not devices:
             raise CentroidError(f"{first} and {last} are one net")
         members.append(devices)

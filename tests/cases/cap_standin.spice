@@ -16,6 +16,6 @@ RLEAK TOP BOT {standin_ea_leak}
 
 .subckt cap_cc_a1 TOP BOT
 RS TOP PLATE {standin_a1_series}
-C1 PLATE BOT {standin_a1_ratio * standin_density * 20 * 20 * 18 * 1e-15}
+C1 PLATE BOT {standin_a1_ratio * standin_density * 20 * 20 * 19 * 1e-15}
 RLEAK TOP BOT {standin_a1_leak}
 .ends

@@ -38,7 +38,7 @@ RIB2 IB2 VSS 100k
 BD s d I = {1m/mult}*exp((V(s, g) - {standin_pass_vsg})/0.1)
 .ends
 
-* ONE R1 SEGMENT
-.subckt sky130_fd_pr__res_xhigh_po_5p73 r0 r1 b params: L=7.01 mult=1
-R r0 r1 2503.1875
+* ONE OF THE TWO PARALLEL DEVICES OF AN R1 POSITION
+.subckt sky130_fd_pr__res_xhigh_po_5p73 r0 r1 b params: L=14.11 mult=1
+R r0 r1 5006.375
 .ends

@@ -76,8 +76,8 @@ let vout_hi = 1.8591
 let fb_error = 0.01
 let pass_lo = 0.3181
 let pass_hi = 1.9388
-let second_lo = 0.7657
-let second_hi = 1.5062
+let second_lo = 0.7658
+let second_hi = 1.5061
 
 * OPERATING POINTS
 * No load, the five loads at the run's VIN, then 0.1 and 20 mA at both ends of VIN for line regulation.

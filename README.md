@@ -137,7 +137,7 @@ The block benches `bgr` and `error_amp` hold each block to rows of the project's
 | `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.51 mV (ss) |
 | `block_a1_pm` | at least 45° | 54.4° (ff, −40 °C, 2.5 V) |
 | `block_ea_gain` | at least 53.6 dB | 65.09 dB (ff, 125 °C, 5.0 V) |
-| `block_ea_zero` | at most 1513 Hz | 1373 Hz (ff, 27 °C, 5.0 V) |
+| `block_ea_zero` | at most 1512 Hz | 1373 Hz (ff, 27 °C, 5.0 V) |
 
 ## CI
 
