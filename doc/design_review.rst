@@ -389,3 +389,16 @@ divider's structure of equal segments with end dummies, and the operating
 point windows with their rows. The A1 phase margin itself, the PNP unit's
 rules beyond well spacing, the scaling of MOS mismatch with fingers, the
 Monte Carlo figures and the CI time were not checked by the reviewer.
+   * - 15
+     - R2/R1 over 40 mismatch samples of the extracted ``res_r1r2`` was
+       ±1.22 % at 3σ against the ±0.797 % share that the sizing code gives it
+       (kit estimate 0.909 %), with single 5.73 × 7.01 µm segments. 5.73 µm
+       is the widest model, so only more area helps.
+     - medium
+     - Each R1 and R2 position is two 5.73 × 14.11 µm devices in parallel
+       (``mult=2`` in the sizing code and the sheets), four times the area at
+       the same resistance. R1's larger capacitance moved the A1 capacitor
+       from 18 to 19 units to keep its pole three times the unity gain.
+       ``signoff run signoff/medlane.toml`` on the tree of commit ef431ad:
+       R2/R1 −0.530 to +0.433 % at 3σ (kit estimate 0.457 %), −0.019 to
+       −0.010 % at every corner point.

@@ -48,7 +48,7 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 
 ## Primitive cells
 
-`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit bf57ef3, which ended SIGNOFF OPEN with the centroid_moved fault caught and only `r1r2_ratio_mc` open.
+`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit ef431ad, which ended with every row met and the centroid_moved fault caught (the pending list still held the R2/R1 row, which was then removed).
 
 | Cell | Contents | Row | Worst figure |
 |---|---|---|---|
@@ -65,12 +65,12 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 | `pnp_level_upper` | Q1 and Q2, pnp_05v5 1:48 in a 7 × 7 core with 32 dummies, split bases (ports E1 EM B1 BM C) | ΔVEB over VT·ln 48 within 1.00 to 1.04, every corner, and 3σ of 40 samples at tt | 1.0145 to 1.0197; 3σ 1.0137 to 1.0185 |
 | `pnp_level_lower` | Q4 and Q5, the same array with one base (ports E1 EM B C) | as above | 1.0145 to 1.0197; 3σ 1.0148 to 1.0177 |
 | `pnp_unit` | Q3, one unit in a ring of eight dummies (ports E1 B C) | | |
-| `res_r1r2` | R1 (8) and R2 (19) segments of res_xhigh_po 5.73 × 7.01 µm in one symmetric row, a dummy at each end | R2/R1 within ±0.2 % of 19/8, every corner; 3σ of 40 samples within ±0.797 % | −0.038 to −0.024 %; 3σ −1.223 to +1.120 %, missed |
+| `res_r1r2` | R1 (8) and R2 (19) positions, each two res_xhigh_po 5.73 × 14.11 µm devices in parallel, in two mirrored rows of the same symmetric order with a dummy at each end | R2/R1 within ±0.2 % of 19/8, every corner; 3σ of 40 samples within ±0.797 % | −0.019 to −0.010 %; 3σ −0.530 to +0.433 % |
 | `res_divider` | R4 (53) and R5 (25) segments of 5.73 × 1.0 µm, folded, tap FB | R5/R4 within ±0.2 % of 0.47134 | 0.47150 (+0.035 %) |
 | `res_rz` | Rz, 16 segments of 0.35 × 11.045 µm, folded | | |
 | `res_startup` | start-up string, 40 segments of 0.35 × 33.925 µm with taps after 10, 20 and 30 | | |
 | `cap_cc_ea` | Miller capacitor, 66 cap_mim_m3_1 units of 30 × 30 µm | capacitance over the kit device's, 1.00 to 1.05 | 1.0032 to 1.0041 |
-| `cap_cc_a1` | A1 capacitor, 18 units of 20 × 20 µm | as above | 1.0051 to 1.0065 |
+| `cap_cc_a1` | A1 capacitor, 19 units of 20 × 20 µm | as above | 1.0047 to 1.0060 |
 
 The pass array's wires and cut arrays are sized for 20 mA from the kit's current limits at 90 °C, halved for 125 °C. Its worst ratio of current to limit is 0.9996, on the met3 buses.
 
@@ -92,16 +92,16 @@ The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its ta
 
 ### Resistors and capacitors
 
-`medlane.devices.resistor` draws a res_xhigh_po segment in one of the kit's model widths, with contacted heads, and Magic extracts it as the modelled device with the drawn length. Long resistors are strings of equal segments with a dummy at each end, so their values come from the segment length and count that the kit's head and body formula gives (`designs/ldo_1v8/studies/resistor_check.txt` compares the extracted R4, R5, Rz and start-up string with hand values within 0.01 %). `res_r1r2` orders its segments ABBBBABBBBABABABABBBBABBBBA, which reads the same from both ends, so both strings' centroids fall on the row's centre. Its ratio over mismatch misses the share of the budget that the sizing code gives it (±0.797 % at 3σ against the kit's 0.909 %), because 5.73 µm is the widest model. The MIM arrays strap every unit's top plate through a met4 strip rather than a full plate, because Magic counts met4 over met3 as capacitance between the plates.
+`medlane.devices.resistor` draws a res_xhigh_po segment in one of the kit's model widths, with contacted heads, and Magic extracts it as the modelled device with the drawn length. Long resistors are strings of equal segments with a dummy at each end, so their values come from the segment length and count that the kit's head and body formula gives (`designs/ldo_1v8/studies/resistor_check.txt` compares the extracted R4, R5, Rz and start-up string with hand values within 0.01 %). `res_r1r2` orders its positions ABBBBABBBBABABABABBBBABBBBA, which reads the same from both ends, so both strings' centroids fall on the row's centre. Each position is two devices in parallel in two mirrored rows, so the resistors have four times the area of single 7.01 µm segments, and the kit's estimate for R2/R1 falls from 0.909 % to 0.457 % at 3σ, inside the ±0.797 % share of the budget that the sizing code gives it. The MIM arrays strap every unit's top plate through a met4 strip rather than a full plate, because Magic counts met4 over met3 as capacitance between the plates.
 
 | Cell | Area (µm²) |
 |---|---|
-| `res_r1r2` | 4793.5 |
+| `res_r1r2` | 10616 |
 | `res_divider` | 4110.0 |
 | `res_rz` | 320.4 |
 | `res_startup` | 1541.3 |
 | `cap_cc_ea` | 62849 |
-| `cap_cc_a1` | 7836.7 |
+| `cap_cc_a1` | 8059.3 |
 
 ### Centroid check
 
