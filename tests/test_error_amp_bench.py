@@ -293,7 +293,11 @@ def test_sources_and_loads_follow_sizing(deck):
     ratio = f"ln({sizing.BGR['m1'] * sizing.BGR['m2']})/{sizing.BGR['r1_units']}"
     assert found["bptat"][:4] == ["ptat", "0", "V", "="] and found["bptat"][4].endswith(ratio)
     segment = body["devices"]["bgr"]["R1A"]
-    assert found["xr1"][3] == f"sky130_fd_pr__{segment['model']}" and f"L={segment['L']:g}" in found["xr1"]
+    parallel = [name for name in found if name in ("xr1", "xr1b")]
+    assert len(parallel) == segment["mult"]
+    for name in parallel:
+        assert found[name][3] == f"sky130_fd_pr__{segment['model']}" and f"L={segment['L']:g}" in found[name]
+        assert "mult=1" in found[name]
     passes = body["devices"]["ldo_1v8"]["MP"]
     mpass = found["xmpass"]
     assert mpass[:4] == ["drain", "gate", "vin", "vin"] and mpass[4] == f"sky130_fd_pr__{passes['model']}"

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {IB1 and IB2 are each a quarter of VT ln(2304) across one R1 segment (two res_xhigh_po 5.73/14.11 in parallel), so they follow
-the tile's PTAT bias over temperature and resistor corner: 2.5 uA at tt 27 C. REF is VREF of sizing.json.
+T {IB1 and IB2 are each a quarter of VT ln(2304) across one R1 position, so they follow the tile's PTAT bias over
+temperature and resistor corner: 2.5 uA at tt 27 C. The position is two res_xhigh_po 5.73/14.11 in parallel, drawn
+twice because ngspice ignores m on the kit resistor, whose body is a behavioural element. REF is VREF of sizing.json.
 MPASS is the tile's pass array (120 fingers of 10/0.5) into VOUT at 1.8 V, so GATE carries the pass gate's load.
 The bench loop sets the pass current to the load plus the 60 uA divider. BFB moves FB by 0.1 V tanh(100 e) about
 REF, with e the relative pass current error after a 1e12 s low-pass (1 ohm and 1e12 F, so that its node stays
@@ -42,7 +43,11 @@ T {BIAS} -440 140 0 0 0.4 0.4 {}
 C {devices/bsource.sym} -400 240 0 0 {name=BPTAT VAR=V FUNC="8.617333262e-5*(temper+273.15)*ln(2304)/8" m=1}
 C {devices/lab_pin.sym} -400 210 0 0 {name=l20 sig_type=std_logic lab=ptat}
 C {devices/lab_pin.sym} -400 270 0 0 {name=l21 sig_type=std_logic lab=0}
-C {sky130_fd_pr/res_xhigh_po_5p73.sym} -280 240 0 0 {name=R1 model=res_xhigh_po_5p73 L=14.11 mult=2 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} -280 240 0 0 {name=R1 model=res_xhigh_po_5p73 L=14.11 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_5p73.sym} -220 240 0 0 {name=R1B model=res_xhigh_po_5p73 L=14.11 mult=1 spiceprefix=X}
+C {devices/lab_pin.sym} -220 210 0 0 {name=l22b sig_type=std_logic lab=ptat}
+C {devices/lab_pin.sym} -220 270 0 0 {name=l23b sig_type=std_logic lab=r1end}
+C {devices/lab_pin.sym} -240 240 0 0 {name=l24b sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} -280 210 0 0 {name=l22 sig_type=std_logic lab=ptat}
 C {devices/lab_pin.sym} -280 270 0 0 {name=l23 sig_type=std_logic lab=r1end}
 C {devices/lab_pin.sym} -300 240 0 0 {name=l24 sig_type=std_logic lab=0}
