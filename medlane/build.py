@@ -5,6 +5,7 @@ import importlib.util
 import json
 import pathlib
 import re
+import sys
 
 from medlane import bipolar, blocks, devices
 from medlane.devices import FLAVOURS
@@ -86,7 +87,7 @@ def sized_ratio(name, sizing=SIZING):
 # count is chosen for a near-square row; the segment's length then follows from the kit's head and body formula,
 # because every extra segment adds a pair of heads. The divider's two arms share one segment, so R5/R4 is the
 # count ratio 25/53, 0.08 % above the sized one with the heads included.
-SIZING_SCRIPT = SIZING.with_name("sizing.py")
+SIZING_PACKAGE = SIZING.with_name("sizing")
 FOLDED = {
     "res_rz": ("error_amp", "RZ", (("RZ", 16, "NZ"),), "N1"),
     "res_startup": ("bgr", "RS", (("RSUA", 10, "VIN"), ("RSUB", 10, "RSU_1"), ("RSUC", 10, "RSU_2"),
@@ -97,10 +98,20 @@ DIVIDER_TOLERANCE = 0.002
 
 
 def kit_resistance():
-    """The sizing script's res_xhigh_po formulas: resistance(w, l) and resistor_length(w, value, name)."""
-    spec = importlib.util.spec_from_file_location("ldo_1v8_sizing", SIZING_SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    """The sizing package's res_xhigh_po formulas: resistance(w, l) and resistor_length(w, value, name)."""
+    name = "ldo_1v8_sizing"
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, SIZING_PACKAGE / "__init__.py",
+                                                      submodule_search_locations=[str(SIZING_PACKAGE)])
+        module = importlib.util.module_from_spec(spec)
+        # The package's own relative imports look their parent up by name, so it is registered first.
+        sys.modules[name] = module
+        try:
+            spec.loader.exec_module(module)
+        except BaseException:
+            del sys.modules[name]
+            raise
+    module = sys.modules[name]
     return module.resistance, module.resistor_length
 
 

@@ -160,8 +160,8 @@ COPY_WIDENING = 1.25
 @pytest.fixture(scope="module")
 def sizing_windows():
     """The bench's windows as derived from the sizing code's figures at its nine corners and temperatures."""
-    sys.path.insert(0, str(SIZING))
-    import sizing
+    sys.path.insert(0, str(ROOT))
+    from designs.ldo_1v8 import sizing
     design = sizing.Design()
     copies, gates, tails = [], [], []
     for condition in sizing.CONDITIONS:

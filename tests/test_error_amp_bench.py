@@ -150,8 +150,8 @@ def test_gain_row_follows_the_accuracy_budget():
 
 
 def test_zero_row_follows_the_lowest_crossover():
-    sys.path.insert(0, str(DESIGN))
-    import sizing
+    sys.path.insert(0, str(ROOT))
+    from designs.ldo_1v8 import sizing
     design = sizing.Design()
     cases = list(design.corners.values()) + list(design.silicon.values())
     lowest = min(min(case["crossover_noload"], case["crossover_light"]) for case in cases)
@@ -185,8 +185,8 @@ def windows(text):
 
 def sizing_windows():
     """The bench's fixed windows as the sizing code gives them."""
-    sys.path.insert(0, str(DESIGN))
-    import sizing
+    sys.path.insert(0, str(ROOT))
+    from designs.ldo_1v8 import sizing
     figures_ = json.loads((DESIGN / "sizing.json").read_text())["figures"]
     design = sizing.Design()
     rooms = [{name: (has, needs) for name, has, needs in design.corners[condition]["headroom"]}
@@ -211,8 +211,8 @@ def test_windows_are_those_of_the_sizing_code(deck):
 
 
 def test_pair_floor_is_the_sizing_codes_saturation_floor():
-    sys.path.insert(0, str(DESIGN))
-    import sizing
+    sys.path.insert(0, str(ROOT))
+    from designs.ldo_1v8 import sizing
     for condition in sizing.CONDITIONS:
         rooms = {name: needs for name, _, needs in sizing.Design().corners[condition]["headroom"]}
         assert rooms["EA pair under the cascode"] == pytest.approx(4 * sizing.thermal_voltage(condition[1]))
@@ -280,8 +280,8 @@ def elements(deck):
 
 
 def test_sources_and_loads_follow_sizing(deck):
-    sys.path.insert(0, str(DESIGN))
-    import sizing
+    sys.path.insert(0, str(ROOT))
+    from designs.ldo_1v8 import sizing
     body = json.loads((DESIGN / "sizing.json").read_text())
     found = elements(deck)
     assert found["xdut"] == ["vin", "0", "ref", "fb", "ib1", "ib2", "gate", "error_amp"]

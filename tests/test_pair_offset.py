@@ -16,8 +16,8 @@ STANDIN = ROOT / "tests" / "cases" / "pair_standin.spice"
 CONFIG = ROOT / "signoff" / "medlane.toml"
 SIZING = ROOT / "designs" / "ldo_1v8" / "sizing.json"
 
-sys.path.insert(0, str(ROOT / "designs" / "ldo_1v8"))
-import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from designs.ldo_1v8 import sizing  # noqa: E402
 
 PAIRS = ("a1", "ea", "ea_load")
 CELLS = {"a1": "pair_a1", "ea": "pair_ea", "ea_load": "pair_ea_load"}

@@ -323,8 +323,8 @@ def test_unequal_segments_in_sizing_are_refused(tmp_path, key, value):
 
 
 # SIZING BOUND
-sys.path.insert(0, str(ROOT / "designs" / "ldo_1v8"))
-import sizing as sized  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from designs.ldo_1v8 import sizing as sized  # noqa: E402
 
 
 def test_kit_estimate_against_a_hand_value():

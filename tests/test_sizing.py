@@ -8,8 +8,8 @@ import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "designs" / "ldo_1v8"))
-import sizing  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from designs.ldo_1v8 import sizing  # noqa: E402
 
 BOLTZMANN_T = 1.380649e-23 * 300.15
 TYPICAL = ("tt", 27)

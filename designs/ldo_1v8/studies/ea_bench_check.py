@@ -11,8 +11,8 @@ ROOT = HERE.parents[2]
 OUTPUT = HERE / "ea_bench_check.txt"
 TOLERANCE = {"gain": 3.0, "zero": 0.1}   # dB either way, and relative; a factor of 2 is 6 dB and 100 %
 
-sys.path.insert(0, str(HERE.parent))
-import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from designs.ldo_1v8 import sizing  # noqa: E402
 
 
 def bench(out):

@@ -12,14 +12,13 @@ import tomllib
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
-sys.path.insert(0, str(HERE.parent))
-import sizing  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from designs.ldo_1v8 import sizing  # noqa: E402
 
 CELLS = ROOT / "build" / "xschem"
 WORK = ROOT / "build" / "work" / "h3" / "noise_blocks"
-KIT = sizing.PDK / "sky130.lib.spice"
 LIMITS = ROOT / "signoff" / "ldo_1v8.limits.toml"
-DEPENDS = ("designs/ldo_1v8/sizing.py", "designs/ldo_1v8/sizing.json", "designs/ldo_1v8/sizing_points.json",
+DEPENDS = ("designs/ldo_1v8/sizing", "designs/ldo_1v8/sizing.json", "designs/ldo_1v8/sizing_points.json",
            "designs/ldo_1v8/xschem/bgr.sch", "designs/ldo_1v8/xschem/error_amp.sch",
            "designs/ldo_1v8/xschem/ldo_1v8.sch", "designs/ldo_1v8/xschem/tb_reg.sch", "signoff/ldo_1v8.toml")
 
@@ -216,7 +215,7 @@ def with_body_noise(cell_text, passives="typ", process="tt", only=None):
     return "\n".join(lines) + "\n"
 
 
-def bgr_deck(values, cell, kit=KIT):
+def bgr_deck(values, cell, kit):
     v = values
     cell_text = pathlib.Path(cell).read_text()
     nets = {"VIN": "vin", "VSS": "0", "VREF": "vref", "IB1": "ib1", "IB2": "ib2", "A1OUT": "pg", "PG": "pg"}
@@ -249,7 +248,7 @@ def bgr_deck(values, cell, kit=KIT):
     ])
 
 
-def ea_deck(values, cell, kit=KIT):
+def ea_deck(values, cell, kit):
     v = values
     cell_text = pathlib.Path(cell).read_text()
     nets = {"VIN": "vin", "VSS": "0", "REF": "ref", "FB": "fb", "IB1": "ib1", "IB2": "ib2", "GATE": "gate"}
@@ -498,10 +497,11 @@ def simulate(values, folder):
     for source, target in zip(cells["plain"], cells["body"]):
         target.write_text(with_body_noise(source.read_text()))
     gain = values["gain"]
+    kit = sizing.pdk() / "sky130.lib.spice"
     runs = {}
     for variant, (bgr_cell, ea_cell) in cells.items():
-        bgr_log = run(folder / f"bgr_{variant}", "bgr", bgr_deck(values, bgr_cell))
-        ea_log = run(folder / f"ea_{variant}", "ea", ea_deck(values, ea_cell))
+        bgr_log = run(folder / f"bgr_{variant}", "bgr", bgr_deck(values, bgr_cell, kit))
+        ea_log = run(folder / f"ea_{variant}", "ea", ea_deck(values, ea_cell, kit))
         runs[variant] = (measure(bgr_log, "bgr", "xbgr", BGR_TERMS, limits["bgr"], lambda point: gain),
                          measure(ea_log, "ea", "xea", EA_TERMS, limits["ea"], lambda point: gain / point["ea_gain"]))
     return limits, runs

@@ -15,7 +15,7 @@ echo "# made by designs/ldo_1v8/studies/pair_eighth.sh on commit $(git -C "$root
 python3 -c 'import json; figures = json.load(open("designs/ldo_1v8/sizing.json"))["figures"]; print("sizing prediction, worst corner: %.1f" % (figures["noise_faulted_worst_v"] * 1e9))'
 
 # REBUILD
-python3 designs/ldo_1v8/sizing.py > /dev/null
+python3 -m designs.ldo_1v8.sizing > /dev/null
 python3 designs/ldo_1v8/xschem/draw.py >&2
 make -s >&2
 
