@@ -12,21 +12,29 @@ BENCHES := $(patsubst $(DESIGN)/xschem/tb_%.sch,%,$(wildcard $(DESIGN)/xschem/tb
 
 all: sizing layout netlists
 
+# The sizing code writes into build/, and the committed files must equal what it writes
 sizing:
-	@mkdir -p $(BUILD)
-	$(PYTHON) $(DESIGN)/sizing.py > $(BUILD)/sizing.txt || { cat $(BUILD)/sizing.txt; exit 1; }
+	@mkdir -p $(BUILD)/sizing
+	cp $(DESIGN)/sizing_points.json $(BUILD)/sizing/sizing_points.json
+	$(PYTHON) -m designs.ldo_1v8.sizing --output $(BUILD)/sizing --points $(BUILD)/sizing/sizing_points.json \
+		> $(BUILD)/sizing.txt || { cat $(BUILD)/sizing.txt; exit 1; }
+	@for file in sizing.json sizing.txt sizing_points.json; do \
+		cmp -s $(DESIGN)/$$file $(BUILD)/sizing/$$file || \
+		{ echo "$(DESIGN)/$$file is not what the sizing code writes; run python3 -m designs.ldo_1v8.sizing" >&2; exit 1; }; \
+	done
 
 layout:
 	$(PYTHON) -m medlane.build $(BUILD)
 
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-$(BUILD)/xschem/%.spice: $(DESIGN)/xschem/%.sch $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
+# A sheet netlists its sub-blocks too, so every cell netlist follows every cell sheet
+$(BUILD)/xschem/%.spice: $(CELLS:%=$(DESIGN)/xschem/%.sch) $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
 	@mkdir -p $(@D)
-	$(XSCHEM) --tcl 'set top_is_subckt 1' -N $(@F) -o $(@D) $<
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -N $(@F) -o $(@D) $(DESIGN)/xschem/$*.sch
 	$(PYTHON) -m medlane.netlist_check $@
 
-$(BUILD)/benches/%.spice: $(DESIGN)/xschem/tb_%.sch $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
+$(BUILD)/benches/%.spice: $(DESIGN)/xschem/tb_%.sch $(CELLS:%=$(DESIGN)/xschem/%.sch) $(wildcard $(DESIGN)/xschem/*.sym) | $(HOME)/.xschem
 	@mkdir -p $(@D)
 	$(XSCHEM) -N $(@F) -o $(@D) $<
 	$(PYTHON) -m medlane.netlist_check $@

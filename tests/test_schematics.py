@@ -2,8 +2,12 @@ import json
 import pathlib
 import re
 import subprocess
+import sys
 
 import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "designs" / "ldo_1v8" / "xschem"))
+import draw  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "ldo_1v8"
@@ -53,14 +57,128 @@ def sizing():
 def test_every_device_of_the_xschem_netlist_has_its_sized_values(block, sizing):
     path = NETLISTS / f"{block}.spice"
     assert path.is_file(), f"{path} is missing; run make"
-    assert mismatches(devices(path.read_text(), block), sizing[block]) == []
+    assert mismatches(devices(path.read_text(), block), draw.drawn(sizing[block])) == []
 
 
-def test_the_committed_schematics_are_those_draw_py_writes(tmp_path):
-    result = subprocess.run(["python3", str(DESIGN / "xschem" / "draw.py"), str(tmp_path)], capture_output=True, text=True)
+# SIZE WRITER
+XSCHEM = DESIGN / "xschem"
+SIZE_VALUE = re.compile(r"(?<=[\s{])(model|W|L|nf|mult|m|MF)=[^\s}]*")
+
+
+def skeleton(text):
+    """A sheet with the size values of its kit devices blanked."""
+    return "\n".join(SIZE_VALUE.sub(r"\1=*", line) if line.startswith("C {sky130_fd_pr/") else line
+                     for line in text.splitlines())
+
+
+def run_draw(folder, sizing=None):
+    command = ["python3", str(XSCHEM / "draw.py"), str(folder)] + (["--sizing", str(sizing)] if sizing else [])
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+@pytest.fixture
+def copies(tmp_path):
+    for block in BLOCKS:
+        (tmp_path / f"{block}.sch").write_text((XSCHEM / f"{block}.sch").read_text())
+    (tmp_path / "sizing.json").write_text((DESIGN / "sizing.json").read_text())
+    return tmp_path
+
+
+def test_the_committed_sheets_carry_the_sizes_of_sizing_json(copies):
+    result = run_draw(copies)
     assert result.returncode == 0, result.stderr
     for block in BLOCKS:
-        assert (tmp_path / f"{block}.sch").read_text() == (DESIGN / "xschem" / f"{block}.sch").read_text()
+        assert (copies / f"{block}.sch").read_text() == (XSCHEM / f"{block}.sch").read_text(), f"run draw.py ({block})"
+
+
+def test_draw_py_changes_only_the_sizes(copies):
+    sizing = json.loads((copies / "sizing.json").read_text())
+    sizing["devices"]["bgr"]["MPQ1"]["W"] += 1
+    sizing["devices"]["bgr"]["R1A"]["L"] += 1
+    sizing["devices"]["error_amp"]["CC"]["MF"] += 1
+    (copies / "sizing.json").write_text(json.dumps(sizing))
+    result = run_draw(copies, copies / "sizing.json")
+    assert result.returncode == 0, result.stderr
+
+    changed = {}
+    for block in BLOCKS:
+        before = (XSCHEM / f"{block}.sch").read_text()
+        after = (copies / f"{block}.sch").read_text()
+        assert skeleton(after) == skeleton(before), block
+        for old, new in zip(before.splitlines(), after.splitlines()):
+            if old != new:
+                words = {word for word in old.split() if word not in new.split()}
+                changed[re.search(r"name=(\S+)", new).group(1)] = {word.split("=")[0] for word in words}
+    assert changed == {"MPQ1": {"W"}, "R1A_1": {"L"}, "R1A_2": {"L"}, "CC": {"MF"}}
+
+
+def test_a_resistor_of_more_parallel_devices_must_be_placed_again(copies):
+    sizing = json.loads((copies / "sizing.json").read_text())
+    sizing["devices"]["bgr"]["R1A"]["mult"] += 1
+    (copies / "sizing.json").write_text(json.dumps(sizing))
+    before = (copies / "bgr.sch").read_text()
+    result = run_draw(copies, copies / "sizing.json")
+    assert result.returncode != 0 and "R1A_3" in result.stderr
+    assert (copies / "bgr.sch").read_text() == before
+
+
+def test_parallel_resistors_are_drawn_between_the_same_nets(sizing):
+    drawn = devices((NETLISTS / "bgr.spice").read_text(), "bgr")
+    lines = {line.split()[0]: line.split()[1:3] for line in (NETLISTS / "bgr.spice").read_text().splitlines()
+             if line.startswith("XR")}
+    for name, size in sizing["bgr"].items():
+        if size["model"].startswith("res_") and size.get("mult", 1) > 1:
+            twins = [f"{name}_{index}" for index in range(1, size["mult"] + 1)]
+            assert all(drawn[twin]["mult"] == "1" for twin in twins), name
+            assert len({tuple(sorted(lines[f"X{twin}"])) for twin in twins}) == 1, name
+
+
+def test_the_skeleton_sees_a_moved_device_or_wire():
+    text = (XSCHEM / "bgr.sch").read_text()
+    wire = next(line for line in text.splitlines() if line.startswith("N "))
+    device = next(line for line in text.splitlines() if line.startswith("C {sky130_fd_pr/"))
+    assert skeleton(text.replace(wire, wire.replace("N ", "N 1", 1))) != skeleton(text)
+    moved = device.split()
+    moved[2] = str(int(moved[2]) + 10)
+    assert skeleton(text.replace(device, " ".join(moved))) != skeleton(text)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda devices: devices["bgr"].pop("MPQ1"), "bgr MPQ1: not in sizing.json"),
+    (lambda devices: devices["bgr"].update(MXX=devices["bgr"]["MPQ1"]), "not in the sheet: MXX"),
+    (lambda devices: devices["bgr"]["R1A"].update(model="res_xhigh_po_1p41"), "does not fit symbol"),
+    (lambda devices: devices["bgr"]["Q1"].pop("m"), "bgr Q1: no m in sizing.json"),
+    (lambda devices: devices["bgr"]["Q1"].update(model="npn_05v5_W1p00L1p00"), "npn_05v5_W1p00L1p00: no symbol"),
+])
+def test_draw_py_fails_on_a_sizing_that_does_not_fit(copies, change, message):
+    sizing = json.loads((copies / "sizing.json").read_text())
+    change(sizing["devices"])
+    (copies / "sizing.json").write_text(json.dumps(sizing))
+    result = run_draw(copies, copies / "sizing.json")
+    assert result.returncode != 0 and message in result.stderr
+    for block in BLOCKS:
+        assert (copies / f"{block}.sch").read_text() == (XSCHEM / f"{block}.sch").read_text()
+
+
+def test_draw_py_fails_on_a_garbled_sizing(copies):
+    (copies / "sizing.json").write_text('{"devices": {"bgr": ')
+    assert run_draw(copies, copies / "sizing.json").returncode != 0
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_the_operating_point_note_follows_sizing_json(block, sizing_file):
+    sys.path.insert(0, str(XSCHEM))
+    try:
+        import place
+    finally:
+        sys.path.remove(str(XSCHEM))
+    note = place.notes(sizing_file)[block]
+    assert f"T {{{note}}} " in (XSCHEM / f"{block}.sch").read_text(), "run place.py for the note"
+
+
+@pytest.fixture(scope="module")
+def sizing_file():
+    return json.loads((DESIGN / "sizing.json").read_text())
 
 
 # THE COMPARISON ITSELF

@@ -4,148 +4,101 @@ K {}
 V {}
 S {}
 E {}
-T {error_amp: typed out by draw.py from sizing.json; edit draw.py, not this file} -400 -360 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VIN}
-N -400 -300 -340 -300 {lab=VIN}
-C {devices/lab_pin.sym} -340 -300 0 1 {name=l1 sig_type=std_logic lab=VIN}
-C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
-N -400 -260 -340 -260 {lab=VSS}
-C {devices/lab_pin.sym} -340 -260 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=REF}
-N -400 -220 -340 -220 {lab=REF}
-C {devices/lab_pin.sym} -340 -220 0 1 {name=l3 sig_type=std_logic lab=REF}
-C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=FB}
-N -400 -180 -340 -180 {lab=FB}
-C {devices/lab_pin.sym} -340 -180 0 1 {name=l4 sig_type=std_logic lab=FB}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=IB1}
-N -400 -140 -340 -140 {lab=IB1}
-C {devices/lab_pin.sym} -340 -140 0 1 {name=l5 sig_type=std_logic lab=IB1}
-C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=IB2}
-N -400 -100 -340 -100 {lab=IB2}
-C {devices/lab_pin.sym} -340 -100 0 1 {name=l6 sig_type=std_logic lab=IB2}
-C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=GATE}
-N -400 -60 -340 -60 {lab=GATE}
-C {devices/lab_pin.sym} -340 -60 0 1 {name=l7 sig_type=std_logic lab=GATE}
-T {FIRST STAGE} -40 -120 0 0 0.4 0.4 {}
-N 20 -30 20 -50 {lab=S1}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l8 sig_type=std_logic lab=S1}
-N -20 0 -40 0 {lab=REF}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l9 sig_type=std_logic lab=REF}
-N 20 30 20 50 {lab=TAIL}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l10 sig_type=std_logic lab=TAIL}
-N 20 0 40 0 {lab=VSS}
-C {devices/lab_pin.sym} 40 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN1 model=nfet_g5v0d10v5 W=12.5 L=5 nf=1 mult=8 spiceprefix=X}
-N 240 -30 240 -50 {lab=S2}
-C {devices/lab_pin.sym} 240 -50 0 1 {name=l12 sig_type=std_logic lab=S2}
-N 200 0 180 0 {lab=FB}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l13 sig_type=std_logic lab=FB}
-N 240 30 240 50 {lab=TAIL}
-C {devices/lab_pin.sym} 240 50 0 1 {name=l14 sig_type=std_logic lab=TAIL}
-N 240 0 260 0 {lab=VSS}
-C {devices/lab_pin.sym} 260 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=MN2 model=nfet_g5v0d10v5 W=12.5 L=5 nf=1 mult=8 spiceprefix=X}
-N 460 -30 460 -50 {lab=D1}
-C {devices/lab_pin.sym} 460 -50 0 1 {name=l16 sig_type=std_logic lab=D1}
-N 420 0 400 0 {lab=IB2}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l17 sig_type=std_logic lab=IB2}
-N 460 30 460 50 {lab=S1}
-C {devices/lab_pin.sym} 460 50 0 1 {name=l18 sig_type=std_logic lab=S1}
-N 460 0 480 0 {lab=VSS}
-C {devices/lab_pin.sym} 480 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=MN3 model=nfet_g5v0d10v5 W=5 L=1 nf=1 mult=1 spiceprefix=X}
-N 680 -30 680 -50 {lab=N1}
-C {devices/lab_pin.sym} 680 -50 0 1 {name=l20 sig_type=std_logic lab=N1}
-N 640 0 620 0 {lab=IB2}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l21 sig_type=std_logic lab=IB2}
-N 680 30 680 50 {lab=S2}
-C {devices/lab_pin.sym} 680 50 0 1 {name=l22 sig_type=std_logic lab=S2}
-N 680 0 700 0 {lab=VSS}
-C {devices/lab_pin.sym} 700 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 0 0 0 {name=MN4 model=nfet_g5v0d10v5 W=5 L=1 nf=1 mult=1 spiceprefix=X}
-N 900 30 900 50 {lab=D1}
-C {devices/lab_pin.sym} 900 50 0 1 {name=l24 sig_type=std_logic lab=D1}
-N 860 0 840 0 {lab=D1}
-C {devices/lab_pin.sym} 840 0 0 0 {name=l25 sig_type=std_logic lab=D1}
-N 900 -30 900 -50 {lab=VIN}
-C {devices/lab_pin.sym} 900 -50 0 1 {name=l26 sig_type=std_logic lab=VIN}
-N 900 0 920 0 {lab=VIN}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l27 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 0 0 0 {name=MP1 model=pfet_g5v0d10v5 W=4 L=5 nf=1 mult=2 spiceprefix=X}
-N 1120 30 1120 50 {lab=N1}
-C {devices/lab_pin.sym} 1120 50 0 1 {name=l28 sig_type=std_logic lab=N1}
-N 1080 0 1060 0 {lab=D1}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l29 sig_type=std_logic lab=D1}
-N 1120 -30 1120 -50 {lab=VIN}
-C {devices/lab_pin.sym} 1120 -50 0 1 {name=l30 sig_type=std_logic lab=VIN}
-N 1120 0 1140 0 {lab=VIN}
-C {devices/lab_pin.sym} 1140 0 0 1 {name=l31 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 0 0 0 {name=MP2 model=pfet_g5v0d10v5 W=4 L=5 nf=1 mult=2 spiceprefix=X}
-T {BIAS} -40 80 0 0 0.4 0.4 {}
-N 20 170 20 150 {lab=IB1}
-C {devices/lab_pin.sym} 20 150 0 1 {name=l32 sig_type=std_logic lab=IB1}
-N -20 200 -40 200 {lab=IB1}
-C {devices/lab_pin.sym} -40 200 0 0 {name=l33 sig_type=std_logic lab=IB1}
-N 20 230 20 250 {lab=VSS}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l34 sig_type=std_logic lab=VSS}
-N 20 200 40 200 {lab=VSS}
-C {devices/lab_pin.sym} 40 200 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MN6 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=1 spiceprefix=X}
-N 240 170 240 150 {lab=TAIL}
-C {devices/lab_pin.sym} 240 150 0 1 {name=l36 sig_type=std_logic lab=TAIL}
-N 200 200 180 200 {lab=IB1}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l37 sig_type=std_logic lab=IB1}
-N 240 230 240 250 {lab=VSS}
-C {devices/lab_pin.sym} 240 250 0 1 {name=l38 sig_type=std_logic lab=VSS}
-N 240 200 260 200 {lab=VSS}
-C {devices/lab_pin.sym} 260 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 200 0 0 {name=MN5 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=3 spiceprefix=X}
-N 460 170 460 150 {lab=IB2}
-C {devices/lab_pin.sym} 460 150 0 1 {name=l40 sig_type=std_logic lab=IB2}
-N 420 200 400 200 {lab=IB2}
-C {devices/lab_pin.sym} 400 200 0 0 {name=l41 sig_type=std_logic lab=IB2}
-N 460 230 460 250 {lab=TAIL}
-C {devices/lab_pin.sym} 460 250 0 1 {name=l42 sig_type=std_logic lab=TAIL}
-N 460 200 480 200 {lab=VSS}
-C {devices/lab_pin.sym} 480 200 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 200 0 0 {name=MN7 model=nfet_g5v0d10v5 W=1 L=2 nf=1 mult=1 spiceprefix=X}
-T {SECOND STAGE, CLAMP AND COMPENSATION} -40 280 0 0 0.4 0.4 {}
-N 20 430 20 450 {lab=GATE}
-C {devices/lab_pin.sym} 20 450 0 1 {name=l44 sig_type=std_logic lab=GATE}
-N -20 400 -40 400 {lab=N1}
-C {devices/lab_pin.sym} -40 400 0 0 {name=l45 sig_type=std_logic lab=N1}
-N 20 370 20 350 {lab=VIN}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l46 sig_type=std_logic lab=VIN}
-N 20 400 40 400 {lab=VIN}
-C {devices/lab_pin.sym} 40 400 0 1 {name=l47 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MP3 model=pfet_g5v0d10v5 W=2.5 L=0.5 nf=1 mult=2 spiceprefix=X}
-N 240 370 240 350 {lab=GATE}
-C {devices/lab_pin.sym} 240 350 0 1 {name=l48 sig_type=std_logic lab=GATE}
-N 200 400 180 400 {lab=IB1}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l49 sig_type=std_logic lab=IB1}
-N 240 430 240 450 {lab=VSS}
-C {devices/lab_pin.sym} 240 450 0 1 {name=l50 sig_type=std_logic lab=VSS}
-N 240 400 260 400 {lab=VSS}
-C {devices/lab_pin.sym} 260 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 400 0 0 {name=MN8 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=6 spiceprefix=X}
-N 460 430 460 450 {lab=N1}
-C {devices/lab_pin.sym} 460 450 0 1 {name=l52 sig_type=std_logic lab=N1}
-N 420 400 400 400 {lab=N1}
-C {devices/lab_pin.sym} 400 400 0 0 {name=l53 sig_type=std_logic lab=N1}
-N 460 370 460 350 {lab=VIN}
-C {devices/lab_pin.sym} 460 350 0 1 {name=l54 sig_type=std_logic lab=VIN}
-N 460 400 480 400 {lab=VIN}
-C {devices/lab_pin.sym} 480 400 0 1 {name=l55 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 400 0 0 {name=MCL model=pfet_g5v0d10v5 W=0.42 L=14 nf=1 mult=1 spiceprefix=X}
-N 660 430 660 450 {lab=NZ}
-C {devices/lab_pin.sym} 660 450 0 1 {name=l56 sig_type=std_logic lab=NZ}
-N 660 370 660 350 {lab=N1}
-C {devices/lab_pin.sym} 660 350 0 1 {name=l57 sig_type=std_logic lab=N1}
-N 640 400 620 400 {lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 400 0 0 {name=RZ model=res_xhigh_po_0p35 L=176.28 mult=1 spiceprefix=X}
-N 880 370 880 350 {lab=NZ}
-C {devices/lab_pin.sym} 880 350 0 1 {name=l59 sig_type=std_logic lab=NZ}
-N 880 430 880 450 {lab=GATE}
-C {devices/lab_pin.sym} 880 450 0 1 {name=l60 sig_type=std_logic lab=GATE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 400 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
+T {ERROR AMPLIFIER (error_amp)} -360 -680 0 0 0.8 0.8 {}
+T {Pair tail 5 uA, second stage 15 uA, gm1 = 45 uS, gm2 = 108 uS, Rz = 1.3 MOhm, Cc = 120 pF, zero at 1.02 kHz (sizing.json)} -360 -610 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -360 -480 0 1 {name=p1 lab=VIN}
+C {devices/iopin.sym} -360 200 0 1 {name=p2 lab=VSS}
+C {devices/ipin.sym} -360 -120 0 0 {name=p3 lab=REF}
+C {devices/ipin.sym} 460 -120 0 1 {name=p4 lab=FB}
+C {devices/ipin.sym} -360 60 0 0 {name=p5 lab=IB1}
+C {devices/ipin.sym} -360 -200 0 0 {name=p6 lab=IB2}
+C {devices/opin.sym} 920 -200 0 0 {name=p7 lab=GATE}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 20 -400 0 1 {name=MP1 model=pfet_g5v0d10v5 W=4 L=5 nf=1 mult=2 body=VIN spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 340 -400 0 0 {name=MP2 model=pfet_g5v0d10v5 W=4 L=5 nf=1 mult=2 body=VIN spiceprefix=X}
+C {devices/lab_pin.sym} 0 -320 0 0 {name=l1 sig_type=std_logic lab=D1}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 20 -260 0 1 {name=MN3 model=nfet_g5v0d10v5 W=5 L=1 nf=1 mult=1 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 340 -260 0 0 {name=MN4 model=nfet_g5v0d10v5 W=5 L=1 nf=1 mult=1 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -20 -120 0 0 {name=MN1 model=nfet_g5v0d10v5 W=12.5 L=5 nf=1 mult=8 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 380 -120 0 1 {name=MN2 model=nfet_g5v0d10v5 W=12.5 L=5 nf=1 mult=8 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 130 -150 0 0 {name=MN7 model=nfet_g5v0d10v5 W=1 L=2 nf=1 mult=1 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 0 -170 0 1 {name=l2 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 360 -170 0 0 {name=l3 sig_type=std_logic lab=S2}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} -140 120 0 1 {name=MN6 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=1 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 190 120 0 0 {name=MN5 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=3 body=VSS spiceprefix=X}
+C {sky130_fd_pr/nfet3_g5v0d10v5.sym} 800 120 0 0 {name=MN8 model=nfet_g5v0d10v5 W=10 L=4 nf=1 mult=6 body=VSS spiceprefix=X}
+C {devices/lab_pin.sym} 210 0 0 1 {name=l4 sig_type=std_logic lab=TAIL}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 520 -400 0 0 {name=MCL model=pfet_g5v0d10v5 W=0.42 L=14 nf=1 mult=1 body=VIN spiceprefix=X}
+C {sky130_fd_pr/pfet3_g5v0d10v5.sym} 800 -330 0 0 {name=MP3 model=pfet_g5v0d10v5 W=2.5 L=0.5 nf=1 mult=2 body=VIN spiceprefix=X}
+C {devices/lab_wire.sym} 440 -330 0 0 {name=l5 sig_type=std_logic lab=N1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 -230 0 0 {name=RZ model=res_xhigh_po_0p35 L=176.28 mult=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -120 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=66 spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 660 -180 0 0 {name=l7 sig_type=std_logic lab=NZ}
+N -360 -480 0 -480 {lab=VIN}
+N 0 -480 360 -480 {lab=VIN}
+N 360 -480 540 -480 {lab=VIN}
+N 540 -480 820 -480 {lab=VIN}
+N -360 200 -160 200 {lab=VSS}
+N -160 200 210 200 {lab=VSS}
+N 210 200 820 200 {lab=VSS}
+N 40 -400 320 -400 {lab=D1}
+N 40 -400 40 -340 {lab=D1}
+N 0 -340 40 -340 {lab=D1}
+N 0 -370 0 -340 {lab=D1}
+N 0 -340 0 -320 {lab=D1}
+N 0 -320 0 -290 {lab=D1}
+N 360 -370 360 -330 {lab=N1}
+N 360 -330 360 -290 {lab=N1}
+N 40 -260 150 -260 {lab=IB2}
+N 150 -260 320 -260 {lab=IB2}
+N 0 -230 0 -170 {lab=S1}
+N 0 -170 0 -150 {lab=S1}
+N 360 -230 360 -170 {lab=S2}
+N 360 -170 360 -150 {lab=S2}
+N 150 -260 150 -200 {lab=IB2}
+N 150 -200 150 -180 {lab=IB2}
+N 110 -200 110 -150 {lab=IB2}
+N -360 -200 110 -200 {lab=IB2}
+N 110 -200 150 -200 {lab=IB2}
+N -360 -120 -40 -120 {lab=REF}
+N 400 -120 460 -120 {lab=FB}
+N 0 -90 0 -40 {lab=TAIL}
+N 0 -40 150 -40 {lab=TAIL}
+N 150 -40 210 -40 {lab=TAIL}
+N 210 -40 360 -40 {lab=TAIL}
+N 360 -90 360 -40 {lab=TAIL}
+N 150 -120 150 -40 {lab=TAIL}
+N 210 -40 210 0 {lab=TAIL}
+N 210 0 210 90 {lab=TAIL}
+N -360 60 -160 60 {lab=IB1}
+N -160 60 -120 60 {lab=IB1}
+N -120 60 170 60 {lab=IB1}
+N 170 60 780 60 {lab=IB1}
+N 780 60 780 120 {lab=IB1}
+N -160 60 -160 90 {lab=IB1}
+N -120 60 -120 120 {lab=IB1}
+N 170 60 170 120 {lab=IB1}
+N -160 150 -160 200 {lab=VSS}
+N 210 150 210 200 {lab=VSS}
+N 820 150 820 200 {lab=VSS}
+N 0 -480 0 -430 {lab=VIN}
+N 360 -480 360 -430 {lab=VIN}
+N 540 -480 540 -430 {lab=VIN}
+N 820 -480 820 -360 {lab=VIN}
+N 360 -330 440 -330 {lab=N1}
+N 440 -330 500 -330 {lab=N1}
+N 500 -330 540 -330 {lab=N1}
+N 540 -330 660 -330 {lab=N1}
+N 660 -330 780 -330 {lab=N1}
+N 500 -400 500 -330 {lab=N1}
+N 540 -370 540 -330 {lab=N1}
+N 660 -330 660 -260 {lab=N1}
+N 620 -230 640 -230 {lab=VSS}
+N 660 -200 660 -180 {lab=NZ}
+N 660 -180 660 -150 {lab=NZ}
+N 820 -300 820 -200 {lab=GATE}
+N 820 -200 820 -40 {lab=GATE}
+N 820 -40 820 90 {lab=GATE}
+N 660 -90 660 -40 {lab=GATE}
+N 660 -40 820 -40 {lab=GATE}
+N 820 -200 920 -200 {lab=GATE}

@@ -78,7 +78,7 @@ C {devices/code_shown.sym} -440 120 0 0 {name=CONTROL only_toplevel=true value="
 * VREF is window_vref_v of sizing.json. The others are the sizing code's figures over its nine corners and
 * temperatures: IB1 1.689 to 3.899 uA a quarter wider, the copy VSG 1.426 to 1.482 V and the A1 tail up to
 * 0.812 V widened by its VSG_MARGIN of 0.25 V. The tail's floor is the 0.25 V that MT needs.
-* tests/test_bgr_bench.py recomputes them from sizing.py.
+* tests/test_bgr_bench.py recomputes them from the sizing code.
 .csparam vref_low=1.1798 vref_high=1.2635 copy_low=1.3512e-6 copy_high=4.8753e-6
 .csparam vsg_low=1.1761 vsg_high=1.7322 tail_low=0.25 tail_high=1.0616
 

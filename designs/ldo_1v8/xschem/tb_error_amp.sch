@@ -104,7 +104,7 @@ set num_threads=1
 * WINDOWS
 * pass, second and fb_error are window_* of sizing.json. The tail spans the sizing code's greatest need of MN5
 * to its greatest tail voltage plus VSG_MARGIN, and the pair VDS its 4 VT floor to its greatest VDS plus
-* VSG_MARGIN, over the nine corners. tests/test_error_amp_bench.py recomputes them from sizing.py.
+* VSG_MARGIN, over the nine corners. tests/test_error_amp_bench.py recomputes them from the sizing code.
 let pass_lo = 0.3181
 let pass_hi = 1.9388
 let second_lo = 0.7658

@@ -78,7 +78,7 @@ The pass array's wires and cut arrays are sized for 20 mA from the kit's current
 
 `medlane.blocks.pair` places the units of both sides in rows in a cross-quad order (AABBBBAA over BBAAAABB), so both gate-area centroids fall on the array centre in x and y. A dummy ends every row, and the gates, drains and common source each leave on their own strap with mirrored wiring. The sizes come from `designs/ldo_1v8/sizing.json`. Ports are `G1 G2 D1 D2 S` and the ring's net (`VSS` for nfet, `VDD` for pfet). The cells measure 6496.7, 2041.2 and 494.9 µm².
 
-The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its tail current (10, 5 and 5 µA), loads both drains equally and drives G2 until the drain currents balance. Each limit is the pair's share of the VOUT budget's 15 mV mismatch line, split equally in power over seven terms and divided by the gain from the pair's input to VOUT, as `sizing.py` prints it. The measured σ agrees with the Pelgrom estimate from the kit's mismatch parameters, √2·A/√(W·L·units) with A = 8.2 mV·µm (nfet) and 12 mV·µm (pfet), within 0.95 to 1.10 on the extracted pairs (`designs/ldo_1v8/studies/pair_offset_check.txt`).
+The offset bench (`benches/pair_offset.sp`) biases each extracted pair at its tail current (10, 5 and 5 µA), loads both drains equally and drives G2 until the drain currents balance. Each limit is the pair's share of the VOUT budget's 15 mV mismatch line, split equally in power over seven terms and divided by the gain from the pair's input to VOUT, as the sizing report prints it. The measured σ agrees with the Pelgrom estimate from the kit's mismatch parameters, √2·A/√(W·L·units) with A = 8.2 mV·µm (nfet) and 12 mV·µm (pfet), within 0.95 to 1.10 on the extracted pairs (`designs/ldo_1v8/studies/pair_offset_check.txt`).
 
 | Pair | Gain to VOUT | Limit at the input (3σ) | Pelgrom σ | Extracted σ |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The planted fault `centroid_moved` (`tests/faults/centroid_moved.patch`) moves t
 
 ## The regulator at schematic level
 
-`designs/ldo_1v8/sizing.py` sizes the tile and writes `sizing.json`. The xschem schematics of `bgr`, `error_amp` and `ldo_1v8` in `designs/ldo_1v8/xschem/` carry those sizes, and the `reg` bench measures the locked rows at ten operating points. Each point is checked against windows from the sizing code before any figure is taken, and the bench prints `regulating` (1 or 0), which the rows `block_regulating` and `block_regulating_mc` hold at 1.
+The sizing package `designs/ldo_1v8/sizing/` sizes the tile from the kit's ngspice operating points. `python3 -m designs.ldo_1v8.sizing`, run from the repository root with `PDK_ROOT` set, writes `sizing.json` and the report `sizing.txt` beside it and prints the report. The operating points are cached in `sizing_points.json`, and `--refresh` simulates them again. A test holds both outputs to their committed bytes, and `make` fails when the committed files differ from what the code writes. The xschem schematics of `bgr`, `error_amp` and `ldo_1v8` in `designs/ldo_1v8/xschem/` are drawn as circuits and carry those sizes. Open one with `xschem --rcfile designs/ldo_1v8/xschem/xschemrc designs/ldo_1v8/xschem/bgr.sch`. `place.py` wrote their placement and wiring once, and `draw.py` renews only the sizes from `sizing.json`. A resistor drawn as parallel devices (R1 and R2) has one instance for each device, because ngspice ignores `m` on the kit's behavioural resistor. Redrawn, the tile gave the same `reg` figures at tt, 27 °C and 2.5 V as the typed-out sheets of commit e2e7f80 with each paired resistor written as two devices, to every printed digit (`signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --at temp=27 --at vdd=2.5`: Iq 149.69 µA, VOUT 1.8037 to 1.8039 V, noise 316.43 nV/√Hz). The `reg` bench then measures the locked rows at ten operating points. Each point is checked against windows from the sizing code before any figure is taken, and the bench prints `regulating` (1 or 0), which the rows `block_regulating` and `block_regulating_mc` hold at 1.
 
 The figures below are the worst of `signoff sim signoff/ldo_1v8.toml reg --schematic --samples 0` at all 18 corner points and, for `vout_mc`, of `signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --samples 40 --at temp=-40,27,125 --at vdd=2.5`, both at commit 4ea1b81. No run was void, and every point and sample regulated. The layout is not drawn yet, so sign-off still lists these rows.
 
