@@ -288,6 +288,34 @@ up, numbered on from 9.
        plan's area table. ``signoff run signoff/medlane.toml`` on the tree
        of commit 69df57f signed both levels off, with ΔVEB over VT·ln 48 of
        1.0145 to 1.0197 at every corner point.
+   * - 15
+     - R2/R1 over 40 mismatch samples of the extracted ``res_r1r2`` was
+       ±1.22 % at 3σ against the ±0.797 % share that the sizing code gives it
+       (kit estimate 0.909 %), with single 5.73 × 7.01 µm segments. 5.73 µm
+       is the widest model, so only more area helps.
+     - medium
+     - Each R1 and R2 position is two 5.73 × 14.11 µm devices in parallel
+       (``mult=2`` in the sizing code and the sheets), four times the area at
+       the same resistance. R1's larger capacitance moved the A1 capacitor
+       from 18 to 19 units to keep its pole three times the unity gain.
+       ``signoff run signoff/medlane.toml`` on the tree of commit ef431ad:
+       R2/R1 −0.530 to +0.433 % at 3σ (kit estimate 0.457 %), −0.019 to
+       −0.010 % at every corner point.
+   * - 16
+     - ngspice ignores ``m`` on the kit's res_xhigh_po, whose body is a
+       behavioural resistor, so a paired R1 or R2 position written as one
+       instance with ``mult=2 m=2`` simulates twice its resistance. One
+       5.73 × 14.11 µm device with ``m=2`` read 5003 Ω, two separate devices
+       2501 Ω. With the sheets typed that way the tile's Iq fell from 150 to
+       104 µA and VOUT to 1.775 V at tt, 27 °C.
+     - high
+     - The sheets and the ``error_amp`` bench draw every paired position as
+       two instances of ``mult=1`` (R1A_1 and R1A_2), as the layout's
+       netlist names them, and ``tests/test_schematics.py`` requires them
+       between the same nets. The ``reg`` figures at tt, 27 °C, 2.5 V are then
+       those of commit 4ea1b81 within 0.05 %, apart from the PSRR at
+       100 kHz (50.48 against 50.53 dB), which moves with R1's larger
+       capacitance and the 19th A1 capacitor unit.
 
 Review of the changes to the plan
 ---------------------------------
@@ -328,8 +356,10 @@ nodeset names a node that does not exist.
      - low
      - Share the budget by cost from each term's sensitivity and kit σ, add
        the PNP term.
-     - Listed with ``miss:vout_mismatch_line``. The ``vout_mc`` row itself
-       is met.
+     - With R1 and R2 paired (case 15) the Monte Carlo gives 12.2 to
+       12.8 mV at 3σ (``signoff run signoff/ldo_1v8.toml`` at commit
+       6474ee2), inside the 15 mV line. The sharing by cost and the PNP term
+       are not done.
    * - R3
      - Nodesets on internal node names of the schematic do not exist in an
        extracted netlist, and ngspice ignores them with a warning, so the
@@ -389,16 +419,3 @@ divider's structure of equal segments with end dummies, and the operating
 point windows with their rows. The A1 phase margin itself, the PNP unit's
 rules beyond well spacing, the scaling of MOS mismatch with fingers, the
 Monte Carlo figures and the CI time were not checked by the reviewer.
-   * - 15
-     - R2/R1 over 40 mismatch samples of the extracted ``res_r1r2`` was
-       ±1.22 % at 3σ against the ±0.797 % share that the sizing code gives it
-       (kit estimate 0.909 %), with single 5.73 × 7.01 µm segments. 5.73 µm
-       is the widest model, so only more area helps.
-     - medium
-     - Each R1 and R2 position is two 5.73 × 14.11 µm devices in parallel
-       (``mult=2`` in the sizing code and the sheets), four times the area at
-       the same resistance. R1's larger capacitance moved the A1 capacitor
-       from 18 to 19 units to keep its pole three times the unity gain.
-       ``signoff run signoff/medlane.toml`` on the tree of commit ef431ad:
-       R2/R1 −0.530 to +0.433 % at 3σ (kit estimate 0.457 %), −0.019 to
-       −0.010 % at every corner point.

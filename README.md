@@ -113,29 +113,29 @@ The planted fault `centroid_moved` (`tests/faults/centroid_moved.patch`) moves t
 
 The sizing package `designs/ldo_1v8/sizing/` sizes the tile from the kit's ngspice operating points. `python3 -m designs.ldo_1v8.sizing`, run from the repository root with `PDK_ROOT` set, writes `sizing.json` and the report `sizing.txt` beside it and prints the report. The operating points are cached in `sizing_points.json`, and `--refresh` simulates them again. A test holds both outputs to their committed bytes, and `make` fails when the committed files differ from what the code writes. The xschem schematics of `bgr`, `error_amp` and `ldo_1v8` in `designs/ldo_1v8/xschem/` are drawn as circuits and carry those sizes. Open one with `xschem --rcfile designs/ldo_1v8/xschem/xschemrc designs/ldo_1v8/xschem/bgr.sch`. `place.py` wrote their placement and wiring once, and `draw.py` renews only the sizes from `sizing.json`. A resistor drawn as parallel devices (R1 and R2) has one instance for each device, because ngspice ignores `m` on the kit's behavioural resistor. Redrawn, the tile gave the same `reg` figures at tt, 27 °C and 2.5 V as the typed-out sheets of commit e2e7f80 with each paired resistor written as two devices, to every printed digit (`signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --at temp=27 --at vdd=2.5`: Iq 149.69 µA, VOUT 1.8037 to 1.8039 V, noise 316.43 nV/√Hz). The `reg` bench then measures the locked rows at ten operating points. Each point is checked against windows from the sizing code before any figure is taken, and the bench prints `regulating` (1 or 0), which the rows `block_regulating` and `block_regulating_mc` hold at 1.
 
-The figures below are the worst of `signoff sim signoff/ldo_1v8.toml reg --schematic --samples 0` at all 18 corner points and, for `vout_mc`, of `signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --samples 40 --at temp=-40,27,125 --at vdd=2.5`, both at commit 4ea1b81. No run was void, and every point and sample regulated. The layout is not drawn yet, so sign-off still lists these rows.
+The figures below are the worst of `signoff run signoff/ldo_1v8.toml` at commit 6474ee2, on the schematic at all 18 corner points and, for `vout_mc`, in 40 samples at each of −40, 27 and 125 °C at tt and 2.5 V. No run was void, and every point and sample regulated. The layout is not drawn yet, so sign-off still lists these rows.
 
 | Row | Limit | Worst on the schematic |
 |---|---|---|
-| `vout` | 1.728 to 1.872 V | 1.7957 V (ss, 125 °C, 5.0 V) |
-| `vout_mc` | 1.728 to 1.872 V, mean ± 3σ | 1.7815 to 1.8186 V (3σ 13.6 to 15.5 mV) |
-| `load_reg` | at most 0.5 % | 0.0201 % (ff, 125 °C, 5.0 V) |
+| `vout` | 1.728 to 1.872 V | 1.7955 V (ss, 125 °C, 5.0 V) |
+| `vout_mc` | 1.728 to 1.872 V, mean ± 3σ | 1.7842 to 1.8168 V (3σ 12.2 to 12.8 mV) |
+| `load_reg` | at most 0.5 % | 0.0202 % (ff, 125 °C, 5.0 V) |
 | `line_reg` (stretch) | at most 0.1 %/V | 0.0076 %/V (ff, −40 °C, 2.5 V) |
-| `iq` | at most 300 µA | 212.4 µA (ff, 125 °C, 5.0 V) |
-| `psrr_1k` | at least 40 dB | 46.2 dB (ss, 125 °C, 2.5 V) |
-| `psrr_100k` (stretch) | at least 30 dB | 45.5 dB (ff, 125 °C, 2.5 V) |
-| `noise_1k` | at most 500 nV/√Hz | 331.2 nV/√Hz (ff, −40 °C, 5.0 V) |
-| `noise_1k_stretch` (stretch) | at most 250 nV/√Hz | 331.2 nV/√Hz, missed at every point |
+| `iq` | at most 300 µA | 212.2 µA (ff, 125 °C, 5.0 V) |
+| `psrr_1k` | at least 40 dB | 46.19 dB (ss, 125 °C, 2.5 V) |
+| `psrr_100k` (stretch) | at least 30 dB | 45.42 dB (ff, 125 °C, 2.5 V) |
+| `noise_1k` | at most 500 nV/√Hz | 331.1 nV/√Hz (ff, −40 °C, 5.0 V) |
+| `noise_1k_stretch` (stretch) | at most 250 nV/√Hz | 331.1 nV/√Hz, missed at every point |
 
 One `reg` run at one corner point takes about 2 s of one core (timed in the CI section below).
 
-The block benches `bgr` and `error_amp` hold each block to rows of the project's own, each derived from the budgets of the plan, and prove their operating points in the same way (`biased`). The worst figures below come from `signoff sim signoff/ldo_1v8.toml bgr --schematic` at commit 22aac76 with the bench as committed in 31439d5, and from `signoff sim signoff/ldo_1v8.toml error_amp --schematic` on the bench committed in e1706d0, at all 18 corner points.
+The block benches `bgr` and `error_amp` hold each block to rows of the project's own, each derived from the budgets of the plan, and prove their operating points in the same way (`biased`). The worst figures below come from the same run at all 18 corner points.
 
 | Row | Limit | Worst on the schematic |
 |---|---|---|
-| `block_vref` | 1.208 to 1.239 V | 1.2203 V (ss, 125 °C, 2.5 V) |
-| `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.51 mV (ss) |
-| `block_a1_pm` | at least 45° | 54.4° (ff, −40 °C, 2.5 V) |
+| `block_vref` | 1.208 to 1.239 V | 1.2202 V (ss, 125 °C, 2.5 V) |
+| `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.59 mV (ss, 2.5 V) |
+| `block_a1_pm` | at least 45° | 55.0° (ff, −40 °C, 2.5 V) |
 | `block_ea_gain` | at least 53.6 dB | 65.09 dB (ff, 125 °C, 5.0 V) |
 | `block_ea_zero` | at most 1512 Hz | 1373 Hz (ff, 27 °C, 5.0 V) |
 
