@@ -48,7 +48,7 @@ Sizes are given in µm and drawn in whole nanometres on the 5 nm grid. A size be
 
 ## Primitive cells
 
-`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` on the tree of commit ef431ad, which ended with every row met and the centroid_moved fault caught (the pending list still held the R2/R1 row, which was then removed).
+`signoff/medlane.toml` lists the cells below. Each is DRC-clean in the kit's KLayout deck and Magic's full rules, matches its netlist in LVS and extracts. The mirrors and the pass array are also held to rows of their own, run on the extracted netlists at every corner, at −40, 27 and 125 °C and at VDD of 2.5 and 5.0 V. The worst figures below come from `signoff run signoff/medlane.toml` at commit 6474ee2, which ended SIGNOFF PASS with the centroid_moved fault caught.
 
 | Cell | Contents | Row | Worst figure |
 |---|---|---|---|
