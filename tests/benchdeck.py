@@ -63,3 +63,12 @@ def once_each(found, names, optional=()):
     if doubled := [name for name in names if len(found.get(name, [])) > 1]:
         raise ValueError(f"printed more than once: {doubled}")
     return {name: values[0] for name, values in found.items() if name in names}
+
+
+def plain_deck(bench, title, params=(), standin=None, temp=27):
+    """A plain primitive bench as signoff runs it: no title and no cells, with the stand-in, the temperature and
+    the parameters."""
+    body = [line for line in bench.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
+    head = [f".include {standin}"] if standin else []
+    tail = [f".temp {temp}", *(f".param {name}={value}" for name, value in [("vdd", 3.3), *params])]
+    return "\n".join([f"* {title}", *head, *body, *tail, ".end"]) + "\n"

@@ -33,11 +33,7 @@ EXACT = 1e-5
 
 # DECK AND RUNS
 def on_standin(params=(), standin=STANDIN, temp=27):
-    """The bench as signoff runs it: no title and no cells, with the temperature and parameters after it."""
-    body = [line for line in BENCH.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
-    head = [f".include {standin}"] if standin else []
-    tail = [f".temp {temp}", *(f".param {name}={value}" for name, value in [("vdd", 3.3), *params])]
-    return "\n".join(["* pnp bench on a stand-in", *head, *body, *tail, ".end"]) + "\n"
+    return benchdeck.plain_deck(BENCH, "pnp bench on a stand-in", params, standin, temp)
 
 
 def run(folder, text):
