@@ -143,14 +143,14 @@ The block benches `bgr` and `error_amp` hold each block to rows of the project's
 
 `.ci/run` installs the Python packages, runs `make`, `make test` and both sign-off configurations whole, and prints the elapsed time of each group and `signoff/pending`. It must finish within 60 minutes on two cores.
 
-The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 615df09 with an empty HOME, while other work ran on the machine's other cores. The `ldo_1v8` run simulates the `reg` bench on the schematic at 18 corner points and 120 mismatch samples, and the `bgr` and `error_amp` benches at 18 points each (174 runs). One `reg` run at one point took 1.9 s of wall time on one core (`signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --at temp=27 --at vdd=2.5 -j 1`, timed at commit d4f730e).
+The times below are from `taskset -c 0,1 bash .ci/run` on a clean clone of commit 6806bbf with an empty HOME, while other work ran on the machine's other cores. The `ldo_1v8` run simulates the `reg` bench on the schematic at 18 corner points and 120 mismatch samples, and the `bgr` and `error_amp` benches at 18 points each (174 runs). One `reg` run at one point took 1.9 s of wall time on one core (`signoff sim signoff/ldo_1v8.toml reg --schematic --corner tt --at temp=27 --at vdd=2.5 -j 1`, timed at commit d4f730e).
 
 | Group | Time |
 |---|---|
-| install | 9 s |
-| build | 3 s |
-| `make check-centroid` | 1 s |
-| tests (1216) | 42 s |
-| `signoff run signoff/medlane.toml` (13 cells, their benches and one planted fault) | 56 s |
-| `signoff run signoff/ldo_1v8.toml` (174 runs) | 104 s |
-| total | 215 s |
+| install | 8 s |
+| build, with the check of the committed sizing | 4 s |
+| `make check-centroid` | 2 s |
+| tests (1483) | 42 s |
+| `signoff run signoff/medlane.toml` (19 cells, their benches and one planted fault) | 78 s |
+| `signoff run signoff/ldo_1v8.toml` (174 runs) | 97 s |
+| total | 231 s |
