@@ -13,7 +13,6 @@ KELVIN = 273.15
 ROOM = 27
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 SHEET = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
-HIGH_PO_SHEET = {"typ": 325.0, "high": 370.0, "low": 277.0}
 HEAD = {"typ": 1.0, "high": 1.125, "low": 0.875}
 POLY_CD = {"tt": 0.0, "ss": 5.5e-9, "ff": -5.5e-9}     # added to a width in um, as the kit does
 FOX_POLY = {"typ": 1.0, "high": 1.19, "low": 0.81}
@@ -80,19 +79,14 @@ def resistor_matching(path=None):
 
 
 # KIT PASSIVES
-def resistor_model(width, name, family="xhigh_po"):
-    if family not in ("xhigh_po", "high_po"):
-        raise SizingError(f"{name}: no resistor family {family}")
+def resistor_model(width, name):
     if width not in RES_WIDTHS:
-        raise SizingError(f"{name}: res_{family} has no model {width} um wide (the kit has {', '.join(map(str, RES_WIDTHS))})")
-    return f"res_{family}_" + f"{width:.2f}".replace(".", "p")
+        raise SizingError(f"{name}: res_xhigh_po has no model {width} um wide (the kit has {', '.join(map(str, RES_WIDTHS))})")
+    return "res_xhigh_po_" + f"{width:.2f}".replace(".", "p")
 
 
-def _resistor_parts(width, length, passives, process, family="xhigh_po"):
+def _resistor_parts(width, length, passives, process):
     """Body and the two heads together, as the kit's combined models write them."""
-    if family == "high_po":
-        weff = width - 0.001 + 2 * POLY_CD[process] - 0.0672 * max(0.69 - width, 0.0)
-        return HIGH_PO_SHEET[passives] * (length + 0.247) / weff, 345.8312 / (weff + 0.1558) * HEAD[passives]
     weff = width - 0.056 + 2 * POLY_CD[process] - 0.0672 * max(0.69 - width, 0.0)
     head = 188.2 / (weff + 1.41) * HEAD[passives]
     body = SHEET[passives] * (length - 0.0592) / weff
@@ -103,17 +97,12 @@ def _drift(tc1, tc2, temp):
     return 1 + tc1 * (temp - 25) + tc2 * (temp - 25) ** 2
 
 
-def resistance(width, length, passives="typ", process="tt", temp=None, family="xhigh_po"):
-    """As ngspice gives it, or with the kit's temperature coefficients when temp is given.
-
-    ngspice keeps res_high_po's coefficients (a plain model resistor) and drops res_xhigh_po's (a
-    behavioural body), so a high_po value at temp is both the simulated and the silicon one.
-    """
-    body, heads = _resistor_parts(width, length, passives, process, family)
+def resistance(width, length, passives="typ", process="tt", temp=None):
+    """As ngspice gives it (it drops the behavioural body's coefficients), or with the kit's temperature
+    coefficients when temp is given."""
+    body, heads = _resistor_parts(width, length, passives, process)
     if temp is None:
         return body + heads
-    if family == "high_po":
-        return body * _drift(0.514e-3, 0.122e-5, temp + 5) / _drift(0.514e-3, 0.122e-5, ROOM + 5) + heads
     tc1 = -1.47e-3 - 5e-7 * SHEET[passives]
     return (body * _drift(tc1, 2.7e-6, temp) / _drift(tc1, 2.7e-6, ROOM)
             + heads * _drift(-4.3e-4, -1.3e-5, temp) / _drift(-4.3e-4, -1.3e-5, ROOM))
@@ -128,14 +117,14 @@ def body_factor(width, length, volts, substrate):
     return voltage * plate
 
 
-def resistor_length(width, value, name, family="xhigh_po", volts=0.0, substrate=0.0):
-    """Body length for value ohms at tt; volts and substrate as body_factor takes them, for res_xhigh_po."""
+def resistor_length(width, value, name, volts=0.0, substrate=0.0):
+    """Body length for value ohms at tt; volts and substrate as body_factor takes them."""
     if value <= 0:
         raise SizingError(f"{name}: resistance must be positive, not {value}")
-    unit, heads = _resistor_parts(width, 1.0, "typ", "tt", family)
-    empty, _ = _resistor_parts(width, 0.0, "typ", "tt", family)
+    unit, heads = _resistor_parts(width, 1.0, "typ", "tt")
+    empty, _ = _resistor_parts(width, 0.0, "typ", "tt")
     length = (value - heads - empty) / (unit - empty)
-    if family == "xhigh_po" and (volts or substrate):
+    if volts or substrate:
         for _ in range(4):
             body = (value - heads) / body_factor(width, length, volts, substrate)
             length = (body - empty) / (unit - empty)
@@ -157,7 +146,7 @@ def mim_capacitance(width, length, count, passives="typ"):
 # ROW VALUES
 def _resistor(row, corner, temp=None):
     process, passives, _ = CORNERS[corner]
-    value = resistance(row["W"], row["L"], passives, process, temp, row.get("family", "xhigh_po"))
+    value = resistance(row["W"], row["L"], passives, process, temp)
     return row.get("segments", 1) * value / row.get("mult", 1)
 
 

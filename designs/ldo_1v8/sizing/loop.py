@@ -47,23 +47,17 @@ class Loop:
             raise SizingError(f"ldo_1v8 vout {ldo['vout']} V must be above VREF {self.vref:.3f} V")
         # The body terms take the drop across each resistor and its r1 end below VSS: R4 runs VSS to FB, R5 FB to VSENSE.
         for name, volts, end in (("R4", self.vref, self.vref), ("R5", ldo["vout"] - self.vref, ldo["vout"])):
-            tile[name]["L"] = resistor_length(tile[name]["W"], volts / ldo["divider"], f"ldo_1v8 {name}",
-                                              tile[name].get("family", "xhigh_po"), volts, -end)
+            tile[name]["L"] = resistor_length(tile[name]["W"], volts / ldo["divider"], f"ldo_1v8 {name}", volts, -end)
         self.r4, self.r5 = _resistor(tile["R4"], "tt"), _resistor(tile["R5"], "tt")
         self.gain = 1 + self.r5 / self.r4
         self.beta = 1 / self.gain
 
-    def divider_resistance(self, corner, temp=None, simulated=None):
-        """simulated is the temperature of an as-simulated figure, where only high_po drifts."""
-        total = 0.0
-        for name in ("R4", "R5"):
-            row = self.tile[name]
-            drifts = temp if temp is not None else (simulated if row.get("family") == "high_po" else None)
-            total += _resistor(row, corner, drifts)
-        return total
+    def divider_resistance(self, corner, temp=None):
+        """As simulated, or with the kit's coefficients at temp."""
+        return sum(_resistor(self.tile[name], corner, temp) for name in ("R4", "R5"))
 
     def _pass_points(self, corner, temp, silicon=False):
-        divider = self.ldo["vout"] / self.divider_resistance(corner, temp if silicon else None, temp)
+        divider = self.ldo["vout"] / self.divider_resistance(corner, temp if silicon else None)
         return {(load, vin): mos_point(corner, temp, self.tile["MP"], PFET, current + divider, vds=vin - self.ldo["vout"])
                 for load, current in LOADS.items() for vin in VIN}
 

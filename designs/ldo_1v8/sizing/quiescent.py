@@ -17,5 +17,5 @@ class Quiescent:
             "EA tail": self.amp["tail"] * s,
             "EA second stage": self.amp["second_stage"] * s,
             "EA clamp, at most": self.amp["clamp_leak"] * self.amp["tail"] / 2 * s,
-            "divider R4 R5": self.ldo["vout"] / self.divider_resistance(corner, rtemp, temp),
+            "divider R4 R5": self.ldo["vout"] / self.divider_resistance(corner, rtemp),
         }

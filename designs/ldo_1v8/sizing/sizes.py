@@ -46,7 +46,7 @@ def check_inputs(bgr, amp, ldo):
             if row.get("model") in (NFET, PFET):
                 _mos(row, f"{label} {name}")
             elif "model" not in row:
-                resistor_model(row.get("W"), f"{label} {name} W", row.get("family", "xhigh_po"))
+                resistor_model(row.get("W"), f"{label} {name} W")
                 _count(row.get("segments", 1), f"{label} {name} segments")
                 _count(row.get("mult", 1), f"{label} {name} mult")
             elif row["model"] == MIM:
@@ -104,6 +104,6 @@ def _device(name, row):
     if row.get("model") == MIM:
         return {"model": MIM, "W": row["W"], "L": row["L"], "MF": row["MF"]}
     if "model" not in row:
-        return {"model": resistor_model(row["W"], name, row.get("family", "xhigh_po")), "W": row["W"], "L": row["L"],
+        return {"model": resistor_model(row["W"], name), "W": row["W"], "L": row["L"],
                 "mult": row.get("mult", 1)}
     return {"model": row["model"], "W": row["W"], "L": row["L"], "nf": 1, "mult": row["mult"]}
