@@ -72,3 +72,27 @@ def plain_deck(bench, title, params=(), standin=None, temp=27):
     head = [f".include {standin}"] if standin else []
     tail = [f".temp {temp}", *(f".param {name}={value}" for name, value in [("vdd", 3.3), *params])]
     return "\n".join([f"* {title}", *head, *body, *tail, ".end"]) + "\n"
+
+
+class PlainBench:
+    """A plain primitive bench run on its stand-in as signoff runs it, and the figures it prints once each."""
+
+    def __init__(self, bench, name, names, standin, timeout=120):
+        self.bench, self.name, self.names, self.standin, self.timeout = bench, name, names, standin, timeout
+
+    def deck(self, params=(), standin=True, temp=27):
+        """standin True takes the bench's own, and None or False leaves the cells out."""
+        standin = self.standin if standin is True else standin or None
+        return plain_deck(self.bench, f"{self.name} bench on a stand-in", params, standin, temp)
+
+    def run(self, folder, text):
+        return run(folder, self.name, text, self.timeout)
+
+    def figures(self, log):
+        """Every figure the bench prints, once each; anything garbled, missing or doubled is an error."""
+        return once_each(printed(log, self.names), self.names)
+
+    def bench_run(self, folder, params=(), **options):
+        code, log = self.run(folder, self.deck(params, **options))
+        assert code == 0, log
+        return self.figures(log), log

@@ -201,6 +201,34 @@ def test_rows_hold_each_array_at_every_corner():
 
 
 # RATIO ON THE STAND-IN
+DECK = benchdeck.PlainBench(BENCH, "caps", NAMES, STANDIN, timeout=120)
+on_standin, run, figures, bench_run = DECK.deck, DECK.run, DECK.figures, DECK.bench_run
+
+
+def rows():
+    return {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
+
+
+def test_kit_devices_have_the_sizes_of_sizing():
+    sizing = json.loads(SIZING.read_text())["devices"]
+    params = bench_params()
+    for array, block in (("ea", "error_amp"), ("a1", "bgr")):
+        size = sizing[block]["CC"]
+        assert (params[f"w_{array}"], params[f"l_{array}"], params[f"mf_{array}"]) == (size["W"], size["L"], size["MF"])
+
+
+def test_rows_hold_each_array_at_every_corner():
+    found = rows()
+    for array in ARRAYS:
+        ratio, measured = found[f"{CELLS[array]}_ratio"], found[f"{CELLS[array]}_measured"]
+        assert ratio["figure"] == f"caps.ratio_{array}" and (ratio["min"], ratio["max"]) == (1.00, 1.05)
+        assert measured["figure"] == f"caps.measured_{array}" and measured["min"] == 1 and "max" not in measured
+        for row in (ratio, measured):
+            assert row["cell"] == CELLS[array] and row["at"] == {"temp": [-40, 27, 125]}
+            assert "corners" not in row and "samples" not in row
+
+
+# RATIO ON THE STAND-IN
 def on_standin(params=(), standin=STANDIN, temp=27):
     return benchdeck.plain_deck(BENCH, "caps bench on a stand-in", params, standin, temp)
 

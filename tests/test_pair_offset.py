@@ -8,7 +8,6 @@ import tomllib
 import pytest
 
 import benchdeck
-from benchdeck import once_each, printed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pair_offset.sp"
@@ -38,27 +37,8 @@ def kept(pair):
 
 
 # DECK AND RUNS
-def on_standin(params=(), standin=True):
-    """The bench as signoff runs it: no title and no cells, with parameters after it."""
-    body = [line for line in BENCH.read_text().splitlines()[1:] if line.strip().lower() != ".end"]
-    head = [f".include {STANDIN}"] * standin
-    tail = [f".param {name}={value}" for name, value in [("vdd", 3.3), *params]]
-    return "\n".join(["* pair offset bench on the stand-in", *head, *body, *tail, ".end"]) + "\n"
-
-
-def run(folder, text):
-    return benchdeck.run(folder, "pair_offset", text, timeout=120)
-
-
-def figures(log):
-    """Every figure the bench prints, once each; anything garbled, missing or doubled is an error."""
-    return once_each(printed(log, NAMES), NAMES)
-
-
-def bench_run(tmp_path, params=()):
-    code, log = run(tmp_path, on_standin(params))
-    assert code == 0, log
-    return figures(log), log
+DECK = benchdeck.PlainBench(BENCH, "pair_offset", NAMES, STANDIN, timeout=120)
+on_standin, run, figures, bench_run = DECK.deck, DECK.run, DECK.figures, DECK.bench_run
 
 
 def rows():

@@ -8,7 +8,6 @@ import tomllib
 import pytest
 
 import benchdeck
-from benchdeck import once_each, printed
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pnp.sp"
@@ -32,23 +31,8 @@ EXACT = 1e-5
 
 
 # DECK AND RUNS
-def on_standin(params=(), standin=STANDIN, temp=27):
-    return benchdeck.plain_deck(BENCH, "pnp bench on a stand-in", params, standin, temp)
-
-
-def run(folder, text):
-    return benchdeck.run(folder, "pnp", text, timeout=120)
-
-
-def figures(log):
-    """Every figure the bench prints, once each; anything garbled, missing or doubled is an error."""
-    return once_each(printed(log, NAMES), NAMES)
-
-
-def bench_run(tmp_path, params=(), **options):
-    code, log = run(tmp_path, on_standin(params, **options))
-    assert code == 0, log
-    return figures(log), log
+DECK = benchdeck.PlainBench(BENCH, "pnp", NAMES, STANDIN, timeout=120)
+on_standin, run, figures, bench_run = DECK.deck, DECK.run, DECK.figures, DECK.bench_run
 
 
 def rows():

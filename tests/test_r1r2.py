@@ -7,7 +7,6 @@ import tomllib
 import pytest
 
 import benchdeck
-from benchdeck import once_each, printed
 from medlane import build
 from medlane.blocks.resistor_arrays import arrangement, interleave, resistor_array
 from medlane.cell import SizeError
@@ -23,22 +22,8 @@ EXACT = 1e-6
 
 
 # DECK AND RUNS
-def on_standin(params=(), standin=STANDIN, temp=27):
-    return benchdeck.plain_deck(BENCH, "r1r2 bench on a stand-in", params, standin, temp)
-
-
-def run(folder, text):
-    return benchdeck.run(folder, "r1r2", text, timeout=60)
-
-
-def figures(log):
-    return once_each(printed(log, NAMES), NAMES)
-
-
-def bench_run(tmp_path, params=(), **options):
-    code, log = run(tmp_path, on_standin(params, **options))
-    assert code == 0, log
-    return figures(log), log
+DECK = benchdeck.PlainBench(BENCH, "r1r2", NAMES, STANDIN, timeout=60)
+on_standin, run, figures, bench_run = DECK.deck, DECK.run, DECK.figures, DECK.bench_run
 
 
 def rows():
