@@ -1,6 +1,7 @@
 """Cells: a klayout.db layout, its ports and its SPICE subcircuit."""
 
 import dataclasses
+import fractions
 import pathlib
 
 import klayout.db as db
@@ -41,6 +42,21 @@ def um(value_nm):
 def tag(value_nm):
     """Nanometres as a name part: 10500 -> 10p5."""
     return um(value_nm).replace(".", "p")
+
+
+def area_centroids(shapes):
+    """Area-weighted centre (x, y) of the boxes of each key, as exact fractions of a nanometre.
+
+    shapes holds (key, box) pairs; boxes whose key is None (dummies) are left out.
+    """
+    sums = {}
+    for key, box in shapes:
+        if key is None:
+            continue
+        area = box.width() * box.height()
+        x, y, total = sums.get(key, (0, 0, 0))
+        sums[key] = (x + area * (box.left + box.right), y + area * (box.bottom + box.top), total + area)
+    return {key: (fractions.Fraction(x, 2 * total), fractions.Fraction(y, 2 * total)) for key, (x, y, total) in sums.items()}
 
 
 @dataclasses.dataclass(frozen=True)

@@ -1,10 +1,12 @@
 """Common-centroid differential pairs of thick-oxide MOS in cross-quad rows, inside a guard ring."""
 
+import math
+
 import klayout.db as db
 
 from medlane import tech as techfile
 from medlane.blocks.rings import RING_LI_INSET, RING_M1_INSET, TAP, ringed
-from medlane.cell import Cell, nm, require, tag, um
+from medlane.cell import Cell, area_centroids, nm, require, tag, um
 from medlane.devices import CONTACT, FLAVOURS, LI_END, M1_SIDE, SD, STRAP, STRAP_GAP, check_mos, cut_array, fit
 
 RAILS = {"nfet": ("VSS", "p"), "pfet": ("VDD", "n")}
@@ -314,11 +316,5 @@ def gates(cell):
 
 def centroids(cell):
     """Gate-area centroid (x, y) of each side of a pair's core in whole nm."""
-    sums = {}
-    for side, _, _, box in gates(cell):
-        if side is None:
-            continue
-        area = box.width() * box.height()
-        x, y, total = sums.get(side, (0, 0, 0))
-        sums[side] = (x + area * (box.left + box.right), y + area * (box.bottom + box.top), total + area)
-    return {side: (x // (2 * total), y // (2 * total)) for side, (x, y, total) in sums.items()}
+    found = area_centroids((side, box) for side, _, _, box in gates(cell))
+    return {side: (math.floor(x), math.floor(y)) for side, (x, y) in found.items()}

@@ -1,12 +1,10 @@
 """Common-centroid arrays of pnp_05v5 units: one unit at the centre, its ratio group around it, dummies and a ring."""
 
-import fractions
-
 import klayout.db as db
 
 from medlane import bipolar
 from medlane import tech as techfile
-from medlane.cell import Cell, require
+from medlane.cell import Cell, area_centroids, require
 from medlane.devices import cut_array, fit
 
 UNIT, GROUP = "E1", "EM"
@@ -226,12 +224,4 @@ def emitters(cell):
 
 def centroids(cell):
     """Emitter-area centroid (x, y) of the unit and of the group, as exact fractions of a nanometre."""
-    sums = {}
-    for role, _, _, box in emitters(cell):
-        if role is None:
-            continue
-        area = box.width() * box.height()
-        x, y, total = sums.get(role, (0, 0, 0))
-        sums[role] = (x + area * (box.left + box.right), y + area * (box.bottom + box.top), total + area)
-    return {role: (fractions.Fraction(x, 2 * total), fractions.Fraction(y, 2 * total))
-            for role, (x, y, total) in sums.items()}
+    return area_centroids((role, box) for role, _, _, box in emitters(cell))

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from medlane import tech as techfile
-from medlane.cell import Cell, require, tag, um
+from medlane.cell import Cell, require, tag
 from medlane.devices import fit
 
 # GUARD RINGS
