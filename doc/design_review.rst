@@ -316,6 +316,12 @@ up, numbered on from 9.
        those of commit 4ea1b81 within 0.05 %, apart from the PSRR at
        100 kHz (50.48 against 50.53 dB), which moves with R1's larger
        capacitance and the 19th A1 capacitor unit.
+   * - 17
+     - The README left out: ngspice drops the res_xhigh_po coefficient (Iq
+       212.2 against 260.0 µA; block_vref_spread fails every corner with it),
+       and VOUT exceeds 1.872 V after a VIN dip at light load.
+     - low
+     - Stated in README; coefficient rows in signoff/pending.
 
 Review of the changes to the plan
 ---------------------------------

@@ -2,7 +2,7 @@
 
 Medlane is a Python library that draws SKY130 thick-oxide analog layout with `klayout.db`. Every device is drawn from the kit's periphery rules; no kit PCell or kit cell is used. A generator takes sizes and returns a cell: its layout, its ports and its SPICE subcircuit, which is written from the sizes and not from the geometry, so LVS compares two independent views.
 
-The library is proved on `ldo_1v8`, a low-noise 1.8 V regulator tile (VIN 2.5 to 5 V, 0 to 20 mA, 1 µF off-chip) built only from Medlane cells. The plan of the tile and its blocks is kept with the project's specification, and `doc/design_review.rst` holds the review of that plan.
+The library is proved on `ldo_1v8`, a low-noise 1.8 V regulator tile (VIN 2.5 to 5 V, 0 to 20 mA, 1 µF off-chip) built only from Medlane cells. VOUT is held within 1.728 to 1.872 V only while VIN stays within 2.5 to 5.0 V. After VIN dips below 2.5 V and returns, VOUT can rise above 1.872 V at light load until the load and the divider discharge the output capacitor, longest with the smallest capacitor (0.47 µF), because the pass device cannot sink current. The plan of the tile and its blocks is kept with the project's specification, and `doc/design_review.rst` holds the review of that plan.
 
 ## Set-up
 
@@ -121,7 +121,7 @@ The figures below are the worst of `signoff run signoff/ldo_1v8.toml` at commit 
 | `vout_mc` | 1.728 to 1.872 V, mean ± 3σ | 1.7842 to 1.8168 V (3σ 12.2 to 12.8 mV) |
 | `load_reg` | at most 0.5 % | 0.0202 % (ff, 125 °C, 5.0 V) |
 | `line_reg` (stretch) | at most 0.1 %/V | 0.0076 %/V (ff, −40 °C, 2.5 V) |
-| `iq` | at most 300 µA | 212.2 µA (ff, 125 °C, 5.0 V) |
+| `iq` | at most 300 µA | 212.2 µA (ff, 125 °C, 5.0 V) as ngspice runs the kit, which drops the res_xhigh_po temperature coefficient; the sizing code gives 260.0 µA at ff, 125 °C, 5.0 V with it (`sizing.txt`, QUIESCENT CURRENT) |
 | `psrr_1k` | at least 40 dB | 46.19 dB (ss, 125 °C, 2.5 V) |
 | `psrr_100k` (stretch) | at least 30 dB | 45.42 dB (ff, 125 °C, 2.5 V) |
 | `noise_1k` | at most 500 nV/√Hz | 331.1 nV/√Hz (ff, −40 °C, 5.0 V) |
@@ -134,7 +134,7 @@ The block benches `bgr` and `error_amp` hold each block to rows of the project's
 | Row | Limit | Worst on the schematic |
 |---|---|---|
 | `block_vref` | 1.208 to 1.239 V | 1.2202 V (ss, 125 °C, 2.5 V) |
-| `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.59 mV (ss, 2.5 V) |
+| `block_vref_spread` | at most 10.8 mV over −40 to 125 °C | 5.59 mV (ss, 2.5 V) as ngspice runs the kit, which drops the res_xhigh_po temperature coefficient; with the kit's coefficient the row fails at every corner, and it stays listed (`miss:vref_spread_drift`) |
 | `block_a1_pm` | at least 45° | 55.0° (ff, −40 °C, 2.5 V) |
 | `block_ea_gain` | at least 53.6 dB | 65.09 dB (ff, 125 °C, 5.0 V) |
 | `block_ea_zero` | at most 1512 Hz | 1373 Hz (ff, 27 °C, 5.0 V) |
